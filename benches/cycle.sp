@@ -3,7 +3,7 @@ pickup cycle: two photons 17 ns apart, then dark
 .include spice/pickup.spice
 .include benches/lib/spad.spice
 .include benches/lib/armlow.spice
-.param vthn=0.8 vth=0.1 homin=1 trim2=0 trim1=0 trim0=0
+.param vthn=0.2 vth=0.1 homin=1 trim2=0 trim1=0 trim0=0
 .include benches/lib/supplies.spice
 .include benches/lib/pins.spice
 .include benches/lib/modes.spice

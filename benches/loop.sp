@@ -7,8 +7,8 @@ vvddh vddh 0 {vddh}
 ibias vdd ibias 10u
 ven en 0 {vdd}
 venb enb 0 0
-vthp thp 0 0.9
-vthn thn 0 0.8
+vthp thp 0 0.3
+vthn thn 0 0.2
 rthp thp vthp 50
 rthn thn vthn 50
 

@@ -9,17 +9,27 @@ ibias vref ibias 10u
 vref vref 0 {vdd}
 ven en 0 {vdd}
 venb enb 0 0
-vthp thp 0 0.9
-vthn thn 0 0.8
+vthp thp 0 0.3
+vthn thn 0 0.2
 rthp thp vthp 50
 rthn thn vthn 50
 
 * CHANNEL
 xbias ibias nb pb vcas vrst fbrep pt 0 vddh vdd vddh 0 bias
 xtia anode out outref vthp vthn en enb vcas fbrep pt vdd_tia 0 tia
+xcmp out outref detc nb pb vdd 0 cmp
+cdetc detc 0 20f
 cspad anode 0 2p
 cdrains anode 0 0.4p
 iin 0 anode dc 0 ac 1
+
+* Comparator offset at the trip common mode, from a copy on its own bias
+ibias3 vref ibias3 10u
+xbias3 ibias3 nb3 pb3 vcas3 vrst3 fbrep3 pt3 0 vddh vdd vddh 0 bias
+vcmpn cmpn 0 0.2
+vcmpp cmpp cmpn 0
+xcmp3 cmpp cmpn detc3 nb3 pb3 vdd 0 cmp
+cdetc3 detc3 0 20f
 
 * A second copy, broken at FB, gives the loop gain at the same frequency
 vvdd2 vdd2 0 {vdd}
@@ -40,26 +50,31 @@ let anode_idle_v = v(anode)
 let vrst_below_idle_mv = 1000 * (v(anode) - v(vrst))
 let vcas_v = v(vcas)
 let tia_vdd_ma = 1000 * i(vtiasupply)
-let threshold_pins_ma = 1000 * (v(thp) - v(vthp) + v(thn) - v(vthn)) / 50
+let threshold_pins_ua = 1e6 * (v(thp) - v(vthp) + v(thn) - v(vthn)) / 50
 let bias_vdd_ma = -1000 * i(vvdd) - tia_vdd_ma
 let vddh_ua = -1e6 * i(vvddh)
 let amp_vdd_ma = tia_vdd_ma - 1000 * @n.xtia.xcore.xmib.nsg13_lv_pmos[ids]
 let fb_offset_mv = 1000 * (v(xtia.fb) - v(fbrep))
-* OUT minus OUTREF at idle also carries the M6 output conductance across R_OUT. It scales
-* threshold and signal alike, so the trip point itself is measured by the DC sweep below.
+let xo_idle_v = v(xtia.xcore.xo)
+set xo_idle = "$&xo_idle_v"
+let half_vdd = 0.5 * v(vdd)
+set half = "$&half_vdd"
+let m6_ua = 1e6 * @n.xtia.xcore.xm6.nsg13_lv_nmos[ids]
+let mpc_ua = -1e6 * @n.xtia.xcore.xmpc.nsg13_lv_pmos[ids]
+echo "m6_ua = $&m6_ua"
+echo "mpc_ua = $&mpc_ua"
 let out_offset_mv = 1000 * (v(out) - v(outref) - v(vthp) + v(vthn))
-let r_out_ohm = (v(vthp) - v(out)) / @n.xtia.xcore.xm6.nsg13_lv_nmos[ids]
 echo "anode_idle_v = $&anode_idle_v"
 echo "vrst_below_idle_mv = $&vrst_below_idle_mv"
 echo "vcas_v = $&vcas_v"
 echo "tia_vdd_ma = $&tia_vdd_ma"
-echo "threshold_pins_ma = $&threshold_pins_ma"
+echo "threshold_pins_ua = $&threshold_pins_ua"
 echo "bias_vdd_ma = $&bias_vdd_ma"
 echo "vcas_vddh_ua = $&vddh_ua"
 echo "amp_vdd_ma = $&amp_vdd_ma"
 echo "fb_offset_mv = $&fb_offset_mv"
+echo "xo_idle_v = $&xo_idle_v"
 echo "out_offset_mv = $&out_offset_mv"
-echo "r_out_ohm = $&r_out_ohm"
 
 ac lin 1 1meg 1meg
 alter iin acmag = 0
@@ -82,9 +97,32 @@ let loop_gain_1mhz = mag(1 / (node2 * (y11 + y22)) - 1)
 echo "rin_ohm = $&rin_ohm"
 echo "loop_gain_1mhz = $&loop_gain_1mhz"
 
-* DC trip point, 100 mV threshold against 2 kOhm times the anode current
+* Share of the XO swing that reaches the comparator input through the coupling capacitor,
+* taken well above the bias corner (0.3 MHz) and below the TIA poles
+alter iin acmag = 1
+alter iprobe acmag = 0
+ac lin 1 30meg 30meg
+let coupling = mag(v(out)) / mag(v(xtia.xcore.xo))
+echo "coupling = $&coupling"
+set coupling = "$&coupling"
+
+* comparator offset: OUT minus OUTREF where DETC crosses half the supply
+dc vcmpp 0.02 -0.02 -0.0002
+let cmp_offset_mv = 999
+if v(detc3)[0] < $half
+  if vecmax(v(detc3)) > $half
+    meas dc cmp_trip when v(detc3) = $half rise = 1
+    let cmp_offset_mv = 1000 * cmp_trip
+  end
+end
+echo "cmp_offset_mv = $&cmp_offset_mv"
+set cmp_offset = "$&cmp_offset_mv"
+
+* Trip current at a 100 mV threshold against 2 kOhm times the anode current. The coupling
+* capacitor holds its charge for microseconds, so the comparator sees the threshold plus the
+* XO swing scaled by the coupling.
 dc iin 0 200u 0.5u
-let vdiff = v(out) - v(outref)
+let vdiff = 0.1 - $coupling * ($xo_idle - v(xtia.xcore.xo)) - $cmp_offset / 1000
 let trip_error_mv = 999
 if vdiff[0] > 0
   if vecmin(vdiff) < 0

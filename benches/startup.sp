@@ -2,7 +2,7 @@ pickup startup: VDDH first with VDD absent for 1 us, VDD removed first while ARM
 .include spice/tia.spice
 .include spice/pickup.spice
 .include benches/lib/spad.spice
-.param vthn=0.8 vth=0.1 homin=1 trim2=0 trim1=0 trim0=0
+.param vthn=0.2 vth=0.1 homin=1 trim2=0 trim1=0 trim0=0
 .include benches/lib/pins.spice
 .include benches/lib/modes.spice
 .option method=gear reltol=1e-4

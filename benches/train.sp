@@ -3,7 +3,7 @@ pickup train: every hold-off mode and code, a photon in the hold-off, ARM fallin
 .include spice/pickup.spice
 .include benches/lib/spad.spice
 .include benches/lib/armlow.spice
-.param vthn=0.8 vth=0.1
+.param vthn=0.2 vth=0.1
 .include benches/lib/supplies.spice
 .include benches/lib/pins.spice
 .option method=gear reltol=1e-4

@@ -29,24 +29,33 @@ C {lab_pin.sym} 1220 30 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 1220 0 0 1 {name=l16 lab=VSS}
 T {sink, 1.7x MD} 1160 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=M6 l=0.2u w=9.6u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 -30 0 1 {name=l17 lab=OUT}
+C {lab_pin.sym} 1620 -30 0 1 {name=l17 lab=XO}
 C {lab_pin.sym} 1580 0 0 0 {name=l18 lab=FB}
 C {lab_pin.sym} 1620 30 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 1620 0 0 1 {name=l20 lab=VSS}
 T {k = 1/2 at the trip point, 6 % wide for its low VDS} 1560 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=M6R l=0.2u w=9.6u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 -30 0 1 {name=l21 lab=OUTREF}
-C {lab_pin.sym} 1980 0 0 0 {name=l22 lab=FBREP}
-C {lab_pin.sym} 2020 30 0 1 {name=l23 lab=VSS}
-C {lab_pin.sym} 2020 0 0 1 {name=l24 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=MPC l=1u w=24u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 -30 0 1 {name=l21 lab=VDD}
+C {lab_pin.sym} 1980 0 0 0 {name=l22 lab=PT}
+C {lab_pin.sym} 2020 30 0 1 {name=l23 lab=XO}
+C {lab_pin.sym} 2020 0 0 1 {name=l24 lab=VDD}
 T {same as M6, 3.2x MFR} 1960 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=ROUT w=1u l=15u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 270 0 1 {name=l25 lab=VTHP}
-C {lab_pin.sym} 0 330 0 1 {name=l26 lab=OUT}
+C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=ROUT w=1u l=19u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 270 0 1 {name=l25 lab=VDD}
+C {lab_pin.sym} 0 330 0 1 {name=l26 lab=XO}
 T {4 kOhm} -40 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 300 0 0 {name=ROUTR w=1u l=15u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 270 0 1 {name=l27 lab=VTHN}
-C {lab_pin.sym} 400 330 0 1 {name=l28 lab=OUTREF}
+C {sg13g2_pr/rhigh.sym} 400 300 0 0 {name=RA w=0.5u l=184u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 400 600 0 0 {name=RB w=0.5u l=184u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 570 0 1 {name=l50 lab=VTHN}
+C {lab_pin.sym} 400 630 0 1 {name=l51 lab=OUTREF}
+C {sg13g2_pr/cap_cmim.sym} 800 600 0 0 {name=CC model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {lab_pin.sym} 800 570 0 1 {name=l52 lab=XO}
+C {lab_pin.sym} 800 630 0 1 {name=l53 lab=OUT}
+C {sg13g2_pr/cap_cmim.sym} 1200 600 0 0 {name=CR model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 570 0 1 {name=l54 lab=OUTREF}
+C {lab_pin.sym} 1200 630 0 1 {name=l55 lab=VSS}
+C {lab_pin.sym} 400 270 0 1 {name=l27 lab=VTHP}
+C {lab_pin.sym} 400 330 0 1 {name=l28 lab=OUT}
 T {4 kOhm, matched} 360 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 300 0 0 {name=MXK l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 330 0 1 {name=l29 lab=XS}
