@@ -36,8 +36,9 @@ vvdd2 vdd2 0 {vdd}
 vvddh2 vddh2 0 {vddh}
 xbias2 ibias2 nb2 pb2 vcas2 vrst2 fbrep2 pt2 0 vddh2 vdd2 vddh2 0 bias
 ibias2 vdd2 ibias2 10u
-xamp2 xs2 fba2 en enb pt2 vdd2 0 tia_amp
-xcore2 anode2 xs2 fbc2 out2 outref2 thp thn en enb vcas2 fbrep2 pt2 vdd2 0 tia_core
+xamp2 xs2 fba2 x12 en pt2 vdd2 0 tia_amp
+xcore2 anode2 xs2 fbc2 xk2 xo2 out2 outref2 thp thn en enb vcas2 fbrep2 pt2 vdd2 0 tia_core
+xwires2 xs2 fbc2 x12 xk2 xo2 out2 outref2 0 tia_wires
 cspad2 anode2 0 2p
 cdrains2 anode2 0 0.4p
 vprobe fba2 fbc2 dc 0 ac 1
@@ -55,7 +56,7 @@ let bias_vdd_ma = -1000 * i(vvdd) - tia_vdd_ma
 let vddh_ua = -1e6 * i(vvddh)
 let amp_vdd_ma = tia_vdd_ma - 1000 * @n.xtia.xcore.xmib.nsg13_lv_pmos[ids]
 let fb_offset_mv = 1000 * (v(xtia.fb) - v(fbrep))
-let xo_idle_v = v(xtia.xcore.xo)
+let xo_idle_v = v(xtia.xo)
 set xo_idle = "$&xo_idle_v"
 let half_vdd = 0.5 * v(vdd)
 set half = "$&half_vdd"
@@ -102,7 +103,7 @@ echo "loop_gain_1mhz = $&loop_gain_1mhz"
 alter iin acmag = 1
 alter iprobe acmag = 0
 ac lin 1 30meg 30meg
-let coupling = mag(v(out)) / mag(v(xtia.xcore.xo))
+let coupling = mag(v(out)) / mag(v(xtia.xo))
 echo "coupling = $&coupling"
 set coupling = "$&coupling"
 
@@ -122,7 +123,7 @@ set cmp_offset = "$&cmp_offset_mv"
 * capacitor holds its charge for microseconds, so the comparator sees the threshold plus the
 * XO swing scaled by the coupling.
 dc iin 0 200u 0.5u
-let vdiff = 0.1 - $coupling * ($xo_idle - v(xtia.xcore.xo)) - $cmp_offset / 1000
+let vdiff = 0.1 - $coupling * ($xo_idle - v(xtia.xo)) - $cmp_offset / 1000
 let trip_error_mv = 999
 if vdiff[0] > 0
   if vecmin(vdiff) < 0

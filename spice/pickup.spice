@@ -21,8 +21,6 @@ xresetnet ANODE RG RGB VRST VSS rnet
 
 * WIRE LOAD ESTIMATES
 cwanode ANODE VSS 100f
-cwout OUT VSS 15f
-cwoutref OUTREF VSS 15f
 cwen EN VSS 10f
 cwenb ENB VSS 10f
 cwqon QON VSS 10f
