@@ -37,7 +37,7 @@ Operating conditions
      -
    * - V(VTHN)
      -
-     - 0.8 V
+     - 0.2 V
      -
    * - Threshold V(VTHP) - V(VTHN)
      - 50 mV
@@ -48,13 +48,11 @@ Operating conditions
      - 2 pF
      -
 
-The threshold pins feed the output resistors of the TIA directly, so each pin sinks about
-150 uA (0.35 mA at ff_cold) and must be driven from a low-impedance reference. With
-V(VTHN) at 0.8 V the comparator inputs sit at 0.1 to 0.35 V at the trip point over
-corners, which is the range the comparator is characterised for. The comparator trips
-when the signal k·R_OUT·i reaches the threshold, with k·R_OUT about 2 kOhm (3.5 to
-4.4 kOhm R_OUT over the resistor corners, k = 1/2), so the current threshold follows the
-sheet resistance of rppd.
+Each threshold pin sees 0.5 MOhm of poly to a comparator input and carries no signal
+current, so several channels can share the threshold lines. The comparator inputs sit at
+V(VTHN) at the trip point for every threshold. The comparator trips when the TIA output
+XO has fallen by the threshold over the coupling (0.97), with k·R_OUT about 2 kOhm, so the
+current threshold follows the sheet resistance of rppd (R_OUT is about 5 kOhm).
 
 Results
 -------
@@ -211,8 +209,7 @@ Notes
   combined with the comparator's first-stage noise referred to its input, divided by the
   slope of V(OUTREF) - V(OUT) where it crosses the trip level in the 100 uA step
   transient.
-- Static power counts VDD and VDDH only. The threshold pins draw another 0.26 mW at tt (0.30 mA at about 0.85 V)
-  from the external reference.
+- Static power counts VDD and VDDH. The threshold pins draw no current beyond leakage.
 - Every transient bench starts with ARM low; the high-voltage latches start from the
   ARM-low state by initial conditions, because the operating point of the level shifters
   does not converge from scratch.

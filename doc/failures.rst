@@ -35,6 +35,19 @@ TIA and bias
    * - VRST 126 mV high 2.5 ns after a 6.75 pC reset pulse
      - 3.7 pF on a diode biased at 150 uA recovers slowly
      - decoupling cut to 0.15 pF, so the diode takes the charge directly
+   * - trip current at a 100 mV threshold from 24 to 89 uA over 20 samples at tt (nominal
+       50 uA)
+     - the threshold was the difference of two 0.7 V drops, M6 into R_OUT from VTHP and a
+       bias replica M6R into R_OUTr from VTHN, so 1 % of current mismatch moved it by 7 mV
+     - XO is AC-coupled to the comparator through 1 pF and both comparator inputs are biased
+       from the threshold pins through 0.5 MOhm, so mirror and resistor mismatch no longer
+       reach the threshold; trip error at 100 mV then -15.8 to +17.9 mV (rin, 20 samples),
+       now dominated by the comparator offset (sigma 5.8 mV)
+   * - front-end transimpedance 1.7 kOhm instead of 2 kOhm with R_OUT to VDD
+     - the pedestal source (L 0.5 um) sat at 0.29 V of VDS with 24 kOhm of output
+       resistance, in parallel with R_OUT
+     - pedestal source at L 1 um and R_OUT 5 kOhm; trip error at a 100 mV threshold 1.4 to
+       9.2 mV over the corners (rin)
 
 Quench and reset drivers
 ------------------------

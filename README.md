@@ -34,7 +34,7 @@ Ghioni and Rech (see the departures below).
 | ANODE | inout | 0 to VDDH | SPAD anode: avalanche current in, quench and reset out |
 | DET | out | VDD | rises at detection (the timing edge), high for the hold-off |
 | BUSY | out | VDD | high from detection until re-armed, and while ARM is low |
-| VTHP, VTHN | in | VTHN 0.8 V, VTHP = VTHN + threshold | threshold V(VTHP) - V(VTHN), 50 to 400 mV; each pin sinks about 150 uA |
+| VTHP, VTHN | in | VTHN 0.2 V, VTHP = VTHN + threshold | threshold V(VTHP) - V(VTHN), 50 to 400 mV; each pin sees 0.5 MOhm of poly to a comparator input and carries no signal current |
 | ARM | in | VDD | high arms; low holds the anode at VDDH and resets the sequencer |
 | HOMIN | in | VDD | high selects the minimum hold-off |
 | HOTRIM[2:0] | in | VDD | hold-off extension when HOMIN is low, monotonic in the code |
@@ -127,10 +127,15 @@ in a 0.18 um high-voltage process. This channel departs from it as follows.
 - During the dead time the TIA's feedback node is held at a replica of its idle voltage,
   so the sink keeps carrying its bias current in every phase and the loop restarts from
   its operating point when it is re-enabled.
-- The threshold is applied by the output resistors (R_OUT from VTHP to OUT, the matched
-  R_OUTr from VTHN to OUTREF), so the comparator compares OUT with OUTREF and its inputs
-  sit near 0.2 V at the trip point for every threshold. The reference uses a latched
-  comparator on the TIA output against a threshold voltage.
+- The TIA output node XO reaches the comparator through a 1 pF coupling capacitor, and
+  both comparator inputs are biased from the threshold pins through 0.5 MOhm (OUT from
+  VTHP, OUTREF from VTHN, 0.5 us). Mismatch of the output mirror, of R_OUT and of the
+  pedestal source moves only the DC level of XO, so the threshold is set by the pins and
+  the comparator's own offset. The comparator trips where OUT falls through OUTREF, with
+  its inputs at V(VTHN) (0.2 V) for every threshold. The reference uses a latched
+  comparator on the TIA output against a threshold voltage. A PMOS source from the TIA
+  bias takes two thirds of the idle mirror current, so that R_OUT to VDD leaves XO room
+  to swing 0.4 V at 1.08 V.
 - Everything runs from 1.2 V core and 3.3 V quench supplies, and the LVDS output driver
   of the reference is left out: DET is a CMOS output.
 
