@@ -6,10 +6,11 @@ pickup cycle: two photons 17 ns apart, then dark
 .param vthn=0.8 vth=0.1 homin=1 trim2=0 trim1=0 trim0=0
 .include benches/lib/supplies.spice
 .include benches/lib/pins.spice
+.include benches/lib/channel_save.spice
 .include benches/lib/modes.spice
 .option method=gear reltol=1e-4
 
-varmsrc armsrc 0 pwl(0 0 3n 0 3.1n {vdd})
+varmsrc armsrc 0 pwl(0 0 3n 0 3.1n {vdd*armed})
 vtrig trig 0 pwl(0 0 21n 0 21.01n 1 21.06n 1 21.07n 0 38n 0 38.01n 1 38.06n 1 38.07n 0)
 xspad anode trig imon spad ipk=1m
 
@@ -19,6 +20,6 @@ run
 set wr_singlescale
 set wr_vecnames
 rusage tranpoints trantime
-wrdata cycle.dat v(anode) v(det) v(busy) v(arm) v(vdd) v(vddh) i(vvdd) i(vvddh) v(xchan.detc) v(xchan.qg) v(xchan.rg) v(xchan.xresetnet.rm) v(xchan.vcas) v(xchan.xtia.xs) v(xchan.xtia.fb) v(xchan.out) v(xchan.outref) v(xchan.vrst) v(xchan.fbrep)
+wrdata cycle.dat $channel_vectors
 .endc
 .end

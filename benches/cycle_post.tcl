@@ -13,8 +13,12 @@ measure::report static_power_mw [expr {[dict get $result static_power] * 1e3}]
 if {[llength [dict get $result dead_times]] > 0} {
     measure::report dead_time_ns [expr {[lindex [dict get $result dead_times] 0] * 1e9}]
 }
+# worst restore error over both photons
 if {[llength [dict get $result restores]] > 0} {
-    set restore [lindex [dict get $result restores] 0]
+    set restore 0.0
+    foreach value [dict get $result restores] {
+        if {abs($value) > abs($restore)} { set restore $value }
+    }
     measure::report restore_error_mv [expr {abs($restore) * 1e3}]
     measure::report restore_error_signed_mv [expr {$restore * 1e3}]
 }

@@ -4,6 +4,7 @@ pickup startup: VDDH first with VDD absent for 1 us, VDD removed first while ARM
 .include benches/lib/spad.spice
 .param vthn=0.8 vth=0.1 homin=1 trim2=0 trim1=0 trim0=0
 .include benches/lib/pins.spice
+.include benches/lib/channel_save.spice
 .include benches/lib/modes.spice
 .option method=gear reltol=1e-4
 
@@ -19,6 +20,6 @@ run
 set wr_singlescale
 set wr_vecnames
 rusage tranpoints trantime
-wrdata startup.dat v(anode) v(det) v(busy) v(arm) v(vdd) v(vddh) i(vvdd) i(vvddh) v(xchan.detc) v(xchan.qg) v(xchan.rg) v(xchan.xresetnet.rm) v(xchan.vcas) v(xchan.xtia.xs) v(xchan.xtia.fb) v(xchan.out) v(xchan.outref) v(xchan.vrst) v(xchan.fbrep)
+wrdata startup.dat $channel_vectors
 .endc
 .end

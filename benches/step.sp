@@ -6,9 +6,10 @@ pickup step: 100 uA step to DET, and the noise of the armed front end
 .param vthn=0.8 vth=0.1 homin=1 trim2=0 trim1=0 trim0=0
 .include benches/lib/supplies.spice
 .include benches/lib/pins.spice
+.include benches/lib/channel_save.spice
 .include benches/lib/modes.spice
 
-varmsrc armsrc 0 pwl(0 0 1n 0 1.1n {vdd})
+varmsrc armsrc 0 pwl(0 0 1n 0 1.1n {vdd*armed})
 vtrig trig 0 pwl(0 0 20n 0 20.01n 1 20.06n 1 20.07n 0)
 xspad anode trig imon spad ipk=100u
 
@@ -46,6 +47,7 @@ set wr_vecnames
 let outref = v(xchan.outref)
 let out = v(xchan.out)
 wrdata step_tran.dat imon det vdd outref out
+wrdata step_stress.dat $channel_vectors
 * the channel above is switched off, so only the armed copy sets the noise operating point
 alter vvdd 0
 alter vvddh 0

@@ -1,4 +1,5 @@
 source [file join [file dirname [info script]] lib measure.tcl]
+source [file join [file dirname [info script]] lib channel.tcl]
 
 namespace eval step {
     variable noise_low 1e3
@@ -59,4 +60,15 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     measure::report cmp_noise_uv [expr {[dict get $result comparator_rms] * 1e6}]
     measure::report noise_100mhz_nv [expr {[step::density_at $directory 100e6] * 1e9}]
     measure::report noise_500mhz_nv [expr {[step::density_at $directory 500e6] * 1e9}]
+
+    # DEVICE STRESS
+    set stress [channel::stress [measure::read [file join $directory step_stress.dat]]]
+    measure::report stress_errors [expr {[llength [dict get $stress violations]] / 2}] %d
+    measure::report hv_gate_max_v [dict get $stress hv_max]
+    puts "# worst HV stress: [dict get $stress hv_worst] [format %.3f [dict get $stress hv_max]] V"
+    measure::report lv_max_v [dict get $stress lv_max]
+    puts "# worst LV stress: [dict get $stress lv_worst] [format %.3f [dict get $stress lv_max]] V"
+    foreach {name peak} [dict get $stress violations] {
+        puts "# $name reached [format %.3f $peak] V"
+    }
 }

@@ -6,6 +6,7 @@ pickup train: every hold-off mode and code, a photon in the hold-off, ARM fallin
 .param vthn=0.8 vth=0.1
 .include benches/lib/supplies.spice
 .include benches/lib/pins.spice
+.include benches/lib/channel_save.spice
 .option method=gear reltol=1e-4
 
 * HOMIN, then codes 0 to 7 one photon each, then HOMIN again for the ARM tests
@@ -27,10 +28,10 @@ xspad anode trig imon spad ipk=1m
 
 * ARM low at start, then low for 4 ns from inside the hold-off, the reset and the settle at tt
 .param arm_hold=2n arm_reset=7n arm_settle=10.5n
-varmsrc armsrc 0 pwl(0 0 3n 0 3.1n {vdd}
-+ {371n+arm_hold} {vdd} {371.1n+arm_hold} 0 {375n+arm_hold} 0 {375.1n+arm_hold} {vdd}
-+ {396n+arm_reset} {vdd} {396.1n+arm_reset} 0 {400n+arm_reset} 0 {400.1n+arm_reset} {vdd}
-+ {421n+arm_settle} {vdd} {421.1n+arm_settle} 0 {425n+arm_settle} 0 {425.1n+arm_settle} {vdd})
+varmsrc armsrc 0 pwl(0 0 3n 0 3.1n {vdd*armed}
++ {371n+arm_hold} {vdd*armed} {371.1n+arm_hold} 0 {375n+arm_hold} 0 {375.1n+arm_hold} {vdd*armed}
++ {396n+arm_reset} {vdd*armed} {396.1n+arm_reset} 0 {400n+arm_reset} 0 {400.1n+arm_reset} {vdd*armed}
++ {421n+arm_settle} {vdd*armed} {421.1n+arm_settle} 0 {425n+arm_settle} 0 {425.1n+arm_settle} {vdd*armed})
 
 .tran 20p 450n 0 20p
 .control
@@ -38,6 +39,6 @@ run
 set wr_singlescale
 set wr_vecnames
 rusage tranpoints trantime
-wrdata train.dat v(anode) v(det) v(busy) v(arm) v(vdd) v(vddh) i(vvdd) i(vvddh) v(xchan.detc) v(xchan.qg) v(xchan.rg) v(xchan.xresetnet.rm) v(xchan.vcas) v(xchan.xtia.xs) v(xchan.xtia.fb) v(xchan.out) v(xchan.outref) v(xchan.vrst) v(xchan.fbrep)
+wrdata train.dat $channel_vectors
 .endc
 .end

@@ -92,6 +92,50 @@ check "a falling ramp gives a negative slope and the same jitter" {
     near [measure::jitter 1e-4 $slope] 1e-12 0.01
 }
 
+# KIT RESISTOR NOISE
+# The kit's rppd is an r3_cmc device, so its thermal noise in .noise is checked against 4kTR
+# with R from the operating point. The models load as signoff loads them: the kit's OSDI
+# files from .spiceinit in the run folder and the typical resistor library in the deck.
+set rppd_dir [file join $scratch rppd]
+file mkdir $rppd_dir
+proc printed {path name} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line "^$name = (\\S+)\$" $text -> value] || ![string is double -strict $value]} {
+        error "$path prints no $name"
+    }
+    return $value
+}
+check "rppd of R_OUT's size makes 4kTR of noise" {
+    if {[auto_execok ngspice] eq {}} { error "ngspice not found" }
+    if {![info exists env(PDK_ROOT)]} { error "PDK_ROOT is not set" }
+    set kit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
+    set osdi [lsort [glob -nocomplain [file join $kit osdi *.osdi]]]
+    if {[llength $osdi] == 0} { error "no OSDI models under $kit" }
+    set init {"set num_threads=1" "set ng_nomodcheck"}
+    foreach path $osdi { lappend init "osdi $path" }
+    write_file [file join $rppd_dir .spiceinit] "[join $init \n]\n"
+    set channel [open [file join $root tests cases rppd_noise.sp]]
+    set lines [split [read $channel] \n]
+    close $channel
+    set deck [linsert $lines 1 ".lib [file join $kit models cornerRES.lib] res_typ"]
+    write_file [file join $rppd_dir run.sp] [join $deck \n]
+    set here [pwd]
+    cd $rppd_dir
+    set status [catch {exec ngspice -b run.sp > ngspice.log 2>@1} message]
+    cd $here
+    if {$status} { error "ngspice failed: $message" }
+    set log [file join $rppd_dir ngspice.log]
+    set resistance [printed $log rppd_ohm]
+    set density [printed $log density_v]
+    set kelvin [printed $log kelvin]
+    near [printed $log density_hz] 1e3 1e-6
+    # the size of R_OUT gives about 3.9 kOhm at 260 ohm/sq
+    near $resistance 3900 0.2
+    near $density [expr {sqrt(4 * $boltzmann * $kelvin * $resistance)}] 0.10
+}
+
 # MISSING OR GARBLED INPUT
 proc copy_case {name} {
     global jitter_dir scratch
@@ -146,11 +190,37 @@ check "overlap of two pulses" {
 }
 
 # CHANNEL OUTCOMES
-# a clean photon cycle drawn by hand, then the same with one fault at a time
+# a clean photon cycle drawn by hand, then the same with one fault at a time; the stress
+# tables are cut down to one device of each kind for these cases
+set full_tables [list $channel::hv_devices $channel::lv_devices $channel::lv_extra_nodes]
+proc small_tables {} {
+    set channel::hv_devices {xmq qg anode vddh}
+    set channel::lv_devices {xml1 set sa 0}
+    set channel::lv_extra_nodes {xs}
+}
+proc full_tables {} {
+    global full_tables
+    lassign $full_tables channel::hv_devices channel::lv_devices channel::lv_extra_nodes
+}
+
+# columns of a data dictionary from a list of rows
+proc columns {names rows} {
+    set data [dict create]
+    set index 0
+    foreach name $names {
+        set values {}
+        foreach row $rows { lappend values [lindex $row $index] }
+        dict set data $name $values
+        incr index
+    }
+    return $data
+}
+
 proc synthetic_cycle {args} {
     set faults $args
-    set columns {time anode det busy detc arm qg rg rm vdd vddh ivdd ivddh lv_xs hv_mq_gs}
-    set points {}
+    set names {time anode det busy detc arm qg rg rm vdd vddh ivdd ivddh en vql
+        v(qg) v(anode) v(vddh) v(set) v(sa) v(xs)}
+    set rows {}
     for {set step 0} {$step <= 300} {incr step} {
         set t [expr {$step * 0.1e-9}]
         set anode 0.5
@@ -159,47 +229,137 @@ proc synthetic_cycle {args} {
         set detc 0.0
         set qg 3.3
         set rg 0.0
+        set en [expr {$t < 10.4e-9 || $t >= 17e-9 ? 1.2 : 0.0}]
+        if {$t < 3e-9} { set en 0.0 }
         if {$t >= 10.3e-9 && $t < 13e-9} { set detc 1.2 }
         if {$t >= 10.4e-9 && $t < 13e-9} { set det 1.2 }
         if {$t >= 10.4e-9 && $t < 19e-9} { set busy 1.2 }
         if {$t >= 10.6e-9 && $t < 13e-9} { set qg 0.0; set anode 3.3 }
         if {$t >= 13.3e-9 && $t < 16e-9} { set rg 3.3 }
         if {$t >= 13.3e-9 && $t < 16.2e-9} { set anode 0.47 }
+        if {$t >= 16.2e-9 && $t < 17e-9} { set anode 0.46 }
         if {$t < 3e-9} { set qg 0.0; set anode 3.3 }
         if {"extra_det" in $faults && $t >= 25e-9 && $t < 26e-9} { set det 1.2; set detc 1.2 }
         if {"overlap" in $faults && $t >= 13e-9 && $t < 13.3e-9} { set qg 0.0; set rg 3.3 }
-        if {"high_lv" in $faults && $t >= 12e-9 && $t < 12.5e-9} { set lv 1.8 } else { set lv 0.5 }
         if {"low_anode" in $faults && $t >= 19e-9} { set anode 0.45 }
+        if {"stuck_en" in $faults && $t >= 10.4e-9} { set en 0.0 }
+        set lv [expr {"high_lv" in $faults && $t >= 12e-9 && $t < 12.5e-9 ? 1.8 : 0.5}]
+        set sa [expr {"high_lv_pair" in $faults && $t >= 12e-9 && $t < 12.5e-9 ? -0.6 : 0.0}]
+        set gate [expr {"high_hv" in $faults && $t >= 12e-9 && $t < 12.5e-9 ? -0.2 : $qg}]
         set rm [expr {$rg > 1 ? $anode : 0.45}]
-        lappend points [list $t $anode $det $busy $detc 1.2 $qg $rg $rm 1.2 3.3 -1e-3 -1e-5 $lv [expr {3.3 - $qg}]]
+        set vql [expr {"drift" in $faults ? 0.3 + 0.01 * $t / 30e-9 : 0.3}]
+        lappend rows [list $t $anode $det $busy $detc 1.2 $qg $rg $rm 1.2 3.3 -1e-3 -1e-5 $en $vql \
+            $gate $anode 3.3 1.2 $sa $lv]
     }
-    set data [dict create]
-    set index 0
-    foreach name $columns {
-        set values {}
-        foreach point $points { lappend values [lindex $point $index] }
-        dict set data $name $values
-        incr index
-    }
-    return $data
+    return [columns $names $rows]
 }
+small_tables
 set cycle_events {{3e-9 armhigh} {10.2e-9 photon}}
 check "a clean cycle has no error" {
     set result [channel::check [synthetic_cycle] $cycle_events {4e-9 9e-9}]
     if {[dict get $result errors] != 0} { error "errors [dict get $result errors]: [dict get $result notes]" }
     near [lindex [dict get $result dead_times] 0] 8.8e-9 0.01
-    near [lindex [dict get $result restores] 0] -0.03 0.01
     near [dict get $result static_power] 1.233e-3 0.001
+    near [dict get $result vql_drift] 0.0 1e-12
 }
-foreach fault {extra_det overlap high_lv low_anode} {
+check "the restore error is the largest deviation from MR off to EN rising" {
+    # MR off at 16 ns, EN high at 17 ns: the anode sits 30 mV, then 40 mV below idle
+    set result [channel::check [synthetic_cycle] $cycle_events {4e-9 9e-9}]
+    near [lindex [dict get $result restores] 0] -0.04 0.01
+}
+foreach fault {extra_det overlap high_lv high_lv_pair high_hv low_anode stuck_en} {
     check "a cycle with $fault counts an error" {
         set result [channel::check [synthetic_cycle $fault] $cycle_events {4e-9 9e-9}]
         if {[dict get $result errors] < 1} { error "no error counted" }
     }
 }
+check "the worst HV stress names its device" {
+    set result [channel::check [synthetic_cycle high_hv] $cycle_events {4e-9 9e-9}]
+    near [dict get $result stress hv_max] 3.5 1e-9
+    if {[dict get $result stress hv_worst] ne "xmq gate-source"} { error "worst [dict get $result stress hv_worst]" }
+}
+check "the worst LV stress names its node or pair" {
+    set result [channel::check [synthetic_cycle high_lv] $cycle_events {4e-9 9e-9}]
+    near [dict get $result stress lv_max] 1.8 1e-9
+    if {[dict get $result stress lv_worst] ne "xs against VSS"} { error "worst [dict get $result stress lv_worst]" }
+    set result [channel::check [synthetic_cycle high_lv_pair] $cycle_events {4e-9 9e-9}]
+    near [dict get $result stress lv_max] 1.8 1e-9
+    if {[dict get $result stress lv_worst] ne "xml1 gate-drain"} { error "worst [dict get $result stress lv_worst]" }
+}
+check "VQL drift over the idle window" {
+    set result [channel::check [synthetic_cycle drift] $cycle_events {4e-9 9e-9}]
+    near [dict get $result vql_drift] [expr {0.01 * 5.0 / 30.0}] 0.01
+}
+foreach column {v(sa) v(qg) en vql} {
+    check "a cycle without $column fails" {
+        set data [dict remove [synthetic_cycle] $column]
+        expect_error {channel::check $data $cycle_events {4e-9 9e-9}} "*no column*"
+    }
+}
 check "a photon with no detection counts an error" {
     set result [channel::check [synthetic_cycle] {{3e-9 armhigh} {10.2e-9 photon} {22e-9 photon}} {4e-9 9e-9}]
     if {[dict get $result errors] < 1} { error "no error counted" }
+}
+full_tables
+
+# RESTORE WINDOW
+# idle 0.5 V; a dip inside the window and a larger one outside it
+check "a deviation inside the window is found with its sign" {
+    set time {0 1 2 3 4 5 6 7 8}
+    near [measure::deviation $time {0.5 0.5 0.2 0.5 0.45 0.5 0.5 0.5 0.5} 0.5 3 6] -0.05 1e-9
+    near [measure::deviation $time {0.5 0.5 0.9 0.5 0.56 0.5 0.5 0.5 0.5} 0.5 3 6] 0.06 1e-9
+}
+check "the larger of two deviations of opposite sign, in both orders" {
+    set time {0 1 2 3 4 5 6}
+    near [measure::deviation $time {0.5 0.42 0.5 0.53 0.5 0.5 0.5} 0.5 0 6] -0.08 1e-9
+    near [measure::deviation $time {0.5 0.53 0.5 0.42 0.5 0.5 0.5} 0.5 0 6] -0.08 1e-9
+    near [measure::deviation $time {0.5 0.58 0.5 0.47 0.5 0.5 0.5} 0.5 0 6] 0.08 1e-9
+    near [measure::deviation $time {0.5 0.47 0.5 0.58 0.5 0.5 0.5} 0.5 0 6] 0.08 1e-9
+}
+check "the window edges are interpolated" {
+    near [measure::deviation {0 1 2} {0.5 0.3 0.5} 0.5 0.5 1.5] -0.2 1e-9
+    near [measure::deviation {0 2} {0.5 0.3} 0.5 0.0 1.0] -0.1 1e-9
+    expect_error {measure::deviation {0 1 2} {0 0 0} 0 1 3} "*leaves the run*"
+    expect_error {measure::deviation {0 1 2} {0 0 0} 0 1 1} "*empty window*"
+}
+
+# STRESS TABLES AND DECKS
+check "every table node is written by the decks' include" {
+    set path [file join $root benches lib channel_save.spice]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {$text ne [channel::save_text]} {
+        error "$path differs from the tables: tclsh benches/lib/channel.tcl > $path"
+    }
+}
+check "every channel deck includes and writes the vector list" {
+    foreach bench {cycle train rate startup step} {
+        set channel [open [file join $root benches $bench.sp]]
+        set text [read $channel]
+        close $channel
+        if {![string match "*.include benches/lib/channel_save.spice*" $text]} { error "$bench.sp lacks the include" }
+        if {![regexp {wrdata \S+ \$channel_vectors} $text]} { error "$bench.sp does not write channel_vectors" }
+    }
+}
+check "the tables name every HV device of the netlists" {
+    set devices {}
+    foreach {device gate drain source} $channel::hv_devices { lappend devices $device }
+    set count 0
+    foreach {cell instance} {bias xchan.xbias tia_core xchan.xtia.xcore qdrv xchan.xquench
+        rdrv xchan.xresetdrv rnet xchan.xresetnet} {
+        set channel [open [file join $root build netlist $cell.spice]]
+        foreach line [split [read $channel] \n] {
+            if {[regexp {^(X\S+)\s.*\ssg13_hv_(nmos|pmos)\s} $line -> name]} {
+                incr count
+                if {"$instance.[string tolower $name]" ni $devices} { error "$cell $name is not in the table" }
+            }
+        }
+        close $channel
+    }
+    if {$count != [llength $devices]} {
+        error "$count HV devices in the netlists, [llength $devices] in the table"
+    }
 }
 
 check "hold-off steps out of order are counted" {

@@ -144,6 +144,26 @@ proc measure::minimum {time values {from -inf} {to inf}} {
     return [expr {-[maximum $time $negated $from $to]}]
 }
 
+# values minus reference where its magnitude is largest over [from, to], with its sign
+proc measure::deviation {time values reference from to} {
+    if {$to <= $from} {
+        error "measure: empty window $from to $to"
+    }
+    if {$from < [lindex $time 0] || $to > [lindex $time end]} {
+        error "measure: window $from to $to leaves the run"
+    }
+    set worst [expr {[at $time $values $from] - $reference}]
+    set last [expr {[at $time $values $to] - $reference}]
+    if {abs($last) > abs($worst)} { set worst $last }
+    foreach t $time v $values {
+        if {$t <= $from} continue
+        if {$t >= $to} break
+        set deviation [expr {$v - $reference}]
+        if {abs($deviation) > abs($worst)} { set worst $deviation }
+    }
+    return $worst
+}
+
 # time during which both conditions hold: a above level_a and b above level_b
 proc measure::overlap {time a level_a b level_b} {
     set total 0.0
