@@ -83,6 +83,10 @@ echo "vql_gate_v = $&vql_gate_v"
 echo "vql_anode_v = $&vql_anode_v"
 let vql_copies_mv = 1000 * abs(v(vql2) - v(vql))
 echo "vql_copies_mv = $&vql_copies_mv"
+set copies_agree = 0
+if vql_copies_mv < 1
+  set copies_agree = 1
+end
 
 ac dec 40 1k 10g
 let gain = v(vql2) / v(vql) - 1
@@ -94,7 +98,7 @@ echo "vql_loop_gain_1khz = $&vql_loop_gain_1khz"
 echo "vql_loop_gain_peak = $&vql_loop_gain_peak"
 * No phase margin is printed, so the row fails as unmeasured, when the two copies did not find
 * the same operating point or the loop gain never reaches 1.
-if vql_copies_mv < 1 & gainmag[0] > 1
+if $copies_agree > 0 & gainmag[0] > 1
   if vecmin(gainmag) < 1
     meas ac unity_gain_hz when gainmag = 1 fall = 1
     meas ac phase_at_unity_deg find gaindeg at = unity_gain_hz

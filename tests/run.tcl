@@ -247,6 +247,11 @@ proc synthetic_cycle {args} {
         set sa [expr {"high_lv_pair" in $faults && $t >= 12e-9 && $t < 12.5e-9 ? -0.6 : 0.0}]
         set gate [expr {"high_hv" in $faults && $t >= 12e-9 && $t < 12.5e-9 ? -0.2 : $qg}]
         set rm [expr {$rg > 1 ? $anode : 0.45}]
+        # VQL high, and RM pulled low during the quench, drive MR's gate through the off level
+        if {"gate_blip" in $faults && $rg < 1} {
+            set rg 0.6
+            if {$t >= 11e-9 && $t < 12e-9} { set rm 0.1 }
+        }
         set vql [expr {"drift" in $faults ? 0.3 + 0.01 * $t / 30e-9 : 0.3}]
         lappend rows [list $t $anode $det $busy $detc 1.2 $qg $rg $rm 1.2 3.3 -1e-3 -1e-5 $en $vql \
             $gate $anode 3.3 1.2 $sa $lv]
@@ -265,6 +270,10 @@ check "a clean cycle has no error" {
 check "the restore error is the largest deviation from MR off to EN rising" {
     # MR off at 16 ns, EN high at 17 ns: the anode sits 30 mV, then 40 mV below idle
     set result [channel::check [synthetic_cycle] $cycle_events {4e-9 9e-9}]
+    near [lindex [dict get $result restores] 0] -0.04 0.01
+}
+check "a drive dip before the reset does not open the restore window" {
+    set result [channel::check [synthetic_cycle gate_blip] $cycle_events {4e-9 9e-9}]
     near [lindex [dict get $result restores] 0] -0.04 0.01
 }
 foreach fault {extra_det overlap high_lv high_lv_pair high_hv low_anode stuck_en} {

@@ -365,6 +365,7 @@ proc channel::check {data events idle_window} {
     set det_rises [measure::crossings $time $det $half rise $first_arm $end]
     set busy_falls [measure::crossings $time $busy $half fall $first_arm $end]
     set mr_drive [measure::difference $rg $rm]
+    set mr_ons [measure::crossings $time $mr_drive $mr_on rise $first_arm $end]
     set mr_offs [measure::crossings $time $mr_drive $mr_off fall $first_arm $end]
     set en_rises [measure::crossings $time $en $half rise $first_arm $end]
     set qg_level [expr {0.5 * ([measure::maximum $time $qg] + [measure::minimum $time $qg])}]
@@ -409,10 +410,14 @@ proc channel::check {data events idle_window} {
         } else {
             lappend dead_times [expr {$fall - $at}]
         }
-        # restore error: from MR fully off until EN rises
+        # restore error: from MR fully off, after its reset, until EN rises
+        set on {}
+        foreach candidate $mr_ons {
+            if {$candidate > $at && $candidate <= $next} { set on $candidate; break }
+        }
         set off {}
         foreach candidate $mr_offs {
-            if {$candidate > $at && $candidate <= $next} { set off $candidate; break }
+            if {$on ne {} && $candidate > $on && $candidate <= $next} { set off $candidate; break }
         }
         set rise {}
         foreach candidate $en_rises {
@@ -420,7 +425,7 @@ proc channel::check {data events idle_window} {
         }
         if {$off eq {}} {
             incr errors
-            lappend notes "photon at $at: MR did not turn off before $next"
+            lappend notes "photon at $at: MR did not turn on and off before $next"
         } elseif {$rise eq {}} {
             incr errors
             lappend notes "photon at $at: EN did not rise after MR turned off"
