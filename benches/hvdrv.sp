@@ -171,5 +171,14 @@ meas tran ivddh_vdd0_ua avg i(vddh) from=72n to=76n
 let ivdd_vdd0_ua = -ivdd_vdd0_ua*1e6
 let ivddh_vdd0_ua = -ivddh_vdd0_ua*1e6
 print qg_vdd0_v rg_vdd0_v mrs_vdd0_v anode_vdd0_v vddok_vdd0_v ivdd_vdd0_ua ivddh_vdd0_ua
+
+* SHIFTER STRESS
+let load_vsg = vecmax(v(vddh) - v(xq.da))
+let load_vsg_b = vecmax(v(vddh) - v(xq.db))
+let reset_load_vsg = vecmax(v(vddh) - v(xr.da))
+let reset_load_vsg_b = vecmax(v(vddh) - v(xr.db))
+let sa_max = vecmax(v(xq.sa))
+let reset_sa_max = vecmax(v(xr.sa))
+print load_vsg load_vsg_b reset_load_vsg reset_load_vsg_b sa_max reset_sa_max
 .endc
 .end

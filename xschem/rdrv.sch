@@ -32,13 +32,13 @@ C {lab_pin.sym} -180 30 0 1 {name=lmv4d lab=VC2}
 C {lab_pin.sym} -220 0 0 0 {name=lmv4g lab=VQL}
 C {lab_pin.sym} -180 -30 0 1 {name=lmv4s lab=VDDH}
 C {lab_pin.sym} -180 0 0 1 {name=lmv4b lab=VDDH}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 160 0 0 {name=MV2 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 160 0 0 {name=MV2 l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 130 0 1 {name=lmv2d lab=VCG}
 C {lab_pin.sym} -20 160 0 0 {name=lmv2g lab=VCG}
 C {lab_pin.sym} 20 190 0 1 {name=lmv2s lab=VC1}
 C {lab_pin.sym} 20 160 0 1 {name=lmv2b lab=VSS}
 T {two diodes, VCG 1.8 to 2.1 V with or without VDD} 90 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -200 160 0 0 {name=MV3 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -200 160 0 0 {name=MV3 l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 130 0 1 {name=lmv3d lab=VC1}
 C {lab_pin.sym} -220 160 0 0 {name=lmv3g lab=VC1}
 C {lab_pin.sym} -180 190 0 1 {name=lmv3s lab=VSS}

@@ -124,11 +124,12 @@ namespace eval channel {
         xchan.xresetnet.xmd          xchan.xresetnet.rm       xchan.xresetnet.rm       0
         xchan.xresetnet.xmrd         xchan.rgb                anode                    anode
         xchan.xtia.xcore.xhv1        xchan.vcas               anode                    xchan.xtia.xs
-        xchan.xtia.xcore.xhv2        xchan.vcas               anode                    xchan.xtia.xcore.xk
+        xchan.xtia.xcore.xhv2        xchan.vcas               anode                    xchan.xtia.xk
     }
 
-    # LV devices that share a net with an HV device: the only places where a VDDH-domain
-    # swing can reach the core. Each is held to lv_limit between every pair of terminals.
+    # LV devices that share a net with an HV device, the only places where a VDDH-domain
+    # swing can reach the core, and the comparator's input pair. Each is held to lv_limit
+    # between every pair of terminals.
     variable lv_devices {
         xchan.xbias.xmnc             xchan.nb                 xchan.xbias.nc           0
         xchan.xquench.xml1           xchan.xquench.set        xchan.xquench.sa         0
@@ -141,17 +142,24 @@ namespace eval channel {
         xchan.xresetdrv.xmt2         xchan.xresetdrv.c1       xchan.xresetdrv.sb       0
         xchan.xresetdrv.xmu3         xchan.xresetdrv.sd       xchan.xresetdrv.sd       0
         xchan.xresetdrv.xmu4         xchan.xresetdrv.sd       xchan.xresetdrv.so       0
-        xchan.xtia.xamp.xm2          xchan.xtia.xs            xchan.xtia.xamp.x1       xchan.xtia.xamp.ss
-        xchan.xtia.xcore.xmib        xchan.pt                 xchan.xtia.xcore.xk      vdd
-        xchan.xtia.xcore.xm3         xchan.xtia.fb            xchan.xtia.xcore.xk      0
-        xchan.xtia.xcore.xmxk        xchan.en                 xchan.xtia.xs            xchan.xtia.xcore.xk
+        xchan.xtia.xamp.xm2          xchan.xtia.xs            xchan.xtia.x1       xchan.xtia.xamp.ss
+        xchan.xtia.xcore.xmib        xchan.pt                 xchan.xtia.xk      vdd
+        xchan.xtia.xcore.xm3         xchan.xtia.fb            xchan.xtia.xk      0
+        xchan.xtia.xcore.xmxk        xchan.en                 xchan.xtia.xs            xchan.xtia.xk
+        xchan.xcmp.xm1               xchan.out                xchan.xcmp.d1            xchan.xcmp.tail
+        xchan.xcmp.xm2               xchan.outref             xchan.xcmp.d2            xchan.xcmp.tail
     }
 
+    # The coupling capacitor pulls OUT below VSS during an avalanche. OUT and OUTREF face
+    # only the comparator's input gates, the coupling capacitors and poly, so they are held
+    # between the terminals of the input pair above and not against the rails.
+    variable lv_coupled_nodes {xchan.out xchan.outref}
+
     # LV nodes held to lv_limit against both VSS and VDD: every non-supply node of the LV
-    # devices above, and the TIA, threshold and VRST nodes. Nodes that only core devices
+    # devices above but OUT and OUTREF, and the TIA and VRST nodes. Nodes that only core devices
     # drive from VDD are not saved, since they cannot leave the rails by more than an edge.
     variable lv_extra_nodes {
-        xchan.xtia.xs xchan.xtia.fb xchan.out xchan.outref xchan.vrst xchan.fbrep
+        xchan.xtia.xs xchan.xtia.fb xchan.xtia.xo xchan.vrst xchan.fbrep
     }
 }
 
@@ -159,10 +167,11 @@ namespace eval channel {
 proc channel::lv_nodes {} {
     variable lv_devices
     variable lv_extra_nodes
+    variable lv_coupled_nodes
     set nodes $lv_extra_nodes
     foreach {device gate drain source} $lv_devices {
         foreach node [list $gate $drain $source] {
-            if {$node ni {0 vdd vddh} && $node ni $nodes} { lappend nodes $node }
+            if {$node ni {0 vdd vddh} && $node ni $nodes && $node ni $lv_coupled_nodes} { lappend nodes $node }
         }
     }
     return $nodes
