@@ -222,5 +222,33 @@ check "VDD-absent current is read at the end of its window" {
     expect_error {channel::absent_current $time $supply 190e-9 200e-9} "*shorter than*"
 }
 
+# RE-ARM TIMING
+check "avalanche class from BUSY at its onset" {
+    set time {0 1e-9 2e-9 3e-9 10e-9}
+    set busy {1.2 1.2 1.2 0.0 0.0}
+    if {[channel::avalanche_class $time $busy 0.6 4e-9] ne "timed"} { error "armed onset not timed" }
+    if {[channel::avalanche_class $time $busy 0.6 2.2e-9] ne "race"} { error "onset just before BUSY fell not a race" }
+    if {[channel::avalanche_class $time $busy 0.6 0.5e-9] ne "blind"} { error "blind onset not blind" }
+    expect_error {channel::avalanche_class $time $busy 0.6 20e-9} "*outside the run*"
+}
+check "DET edges matched to their avalanches" {
+    set avalanches {{10e-9 timed} {20e-9 blind} {30e-9 race} {40e-9 timed}}
+    set result [channel::attribute {10.9e-9 30.8e-9 40.7e-9} $avalanches 1.5e-9]
+    if {[dict get $result errors] != 0} { error "clean edges counted: [dict get $result notes]" }
+    near [lindex [dict get $result delays] 0] 0.9e-9 0.01
+    near [lindex [dict get $result delays] 2] 0.7e-9 0.01
+    set reversed [channel::attribute {40.7e-9 30.8e-9 10.9e-9} [lreverse $avalanches] 1.5e-9]
+    if {[dict get $reversed delays] ne [dict get $result delays]} { error "order changes the result" }
+}
+check "late, blind, doubled and missed DET edges are counted" {
+    set avalanches {{10e-9 timed} {20e-9 blind} {40e-9 timed}}
+    if {[dict get [channel::attribute {13.1e-9 40.5e-9} $avalanches 1.5e-9] errors] != 1} { error "late edge" }
+    if {[dict get [channel::attribute {10.5e-9 21e-9 40.5e-9} $avalanches 1.5e-9] errors] != 1} { error "blind edge" }
+    if {[dict get [channel::attribute {10.5e-9 10.9e-9 40.5e-9} $avalanches 1.5e-9] errors] != 1} { error "second edge" }
+    if {[dict get [channel::attribute {10.5e-9} $avalanches 1.5e-9] errors] != 1} { error "missed avalanche" }
+    if {[dict get [channel::attribute {5e-9 10.5e-9 40.5e-9} $avalanches 1.5e-9] errors] != 1} { error "edge before any avalanche" }
+    expect_error {channel::attribute {10.5e-9} {{10e-9 armed}} 1.5e-9} "*unknown avalanche class*"
+}
+
 puts "tests: $passed passed, $failed failed"
 exit [expr {$failed > 0}]

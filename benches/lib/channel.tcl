@@ -3,7 +3,7 @@ namespace eval channel {
     variable hv_limit 3.3
     variable anode_quenched 1.9
     variable idle_tolerance 0.020
-    variable detect_window 3e-9
+    variable detect_window 1.5e-9
     variable quench_window 8e-9
     variable mq_on 0.65
     variable mr_on 0.7
@@ -301,4 +301,67 @@ proc channel::vddh_peak {data} {
         set peak [expr {max($peak, -$current)}]
     }
     return $peak
+}
+
+# Class of an avalanche for the timing check: timed when the channel is armed at its onset,
+# race when BUSY falls less than race_window after it (either outcome is allowed), blind otherwise
+proc channel::avalanche_class {time busy half onset {race_window 1.2e-9}} {
+    if {[measure::at $time $busy $onset] < $half} {
+        return timed
+    }
+    if {[llength [measure::crossings $time $busy $half fall $onset [expr {$onset + $race_window}]]] > 0} {
+        return race
+    }
+    return blind
+}
+
+# Match every DET edge to the latest avalanche that starts before it. Avalanches are
+# {onset class} pairs. An edge is wrong when it is more than window after its avalanche,
+# has none, or belongs to a blind avalanche; a timed avalanche with no edge is missed.
+proc channel::attribute {det_rises avalanches window} {
+    set sorted [lsort -real -index 0 $avalanches]
+    foreach avalanche $sorted {
+        lassign $avalanche onset class
+        if {$class ni {timed race blind}} {
+            error "channel: unknown avalanche class $class"
+        }
+        set edges($onset) 0
+    }
+    set errors 0
+    set notes {}
+    set delays {}
+    foreach rise [lsort -real $det_rises] {
+        set owner {}
+        foreach avalanche $sorted {
+            if {[lindex $avalanche 0] <= $rise} { set owner $avalanche }
+        }
+        if {$owner eq {}} {
+            incr errors
+            lappend notes "DET edge at $rise with no avalanche before it"
+            continue
+        }
+        lassign $owner onset class
+        set delay [expr {$rise - $onset}]
+        incr edges($onset)
+        if {$class eq "blind"} {
+            incr errors
+            lappend notes "DET edge at $rise for the blind avalanche at $onset"
+        } elseif {$delay > $window} {
+            incr errors
+            lappend notes "DET edge at $rise is [format %.2f [expr {$delay * 1e9}]] ns after its avalanche"
+        } elseif {$edges($onset) > 1} {
+            incr errors
+            lappend notes "second DET edge at $rise for the avalanche at $onset"
+        } else {
+            lappend delays $delay
+        }
+    }
+    foreach avalanche $sorted {
+        lassign $avalanche onset class
+        if {$class eq "timed" && $edges($onset) == 0} {
+            incr errors
+            lappend notes "avalanche at $onset was not timed"
+        }
+    }
+    return [dict create errors $errors notes $notes delays $delays]
 }

@@ -1,0 +1,92 @@
+source [file join [file dirname [info script]] lib measure.tcl]
+source [file join [file dirname [info script]] lib channel.tcl]
+
+set directory [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
+set data [measure::read [file join $directory rearm.dat]]
+
+# first photons of the pairs in rearm.sp, each must find the channel armed
+set firsts {14e-9 41e-9 68e-9 95e-9}
+set avalanche_level 0.1e-3
+set quench_limit 10e-9
+
+set time [measure::column $data time]
+set busy [measure::column $data v(busy)]
+set det [measure::column $data v(det)]
+set imon [measure::column $data v(imon)]
+set half [expr {0.5 * [measure::average $time [measure::column $data v(vdd)] 8e-9 13e-9]}]
+set end [lindex $time end]
+set errors 0
+set notes {}
+
+# PHOTONS AND AVALANCHES
+set triggers [measure::crossings $time [measure::column $data v(trig)] 0.5 rise]
+if {[llength $triggers] != 9} {
+    error "rearm: [llength $triggers] photons in the run, expected 9"
+}
+set onsets [measure::crossings $time $imon $avalanche_level rise 3e-9 $end]
+set avalanches {}
+set events {{3e-9 armhigh}}
+foreach trigger $triggers {
+    set first 0
+    foreach at $firsts {
+        if {abs($trigger - $at) < 0.1e-9} { set first 1 }
+    }
+    set onset {}
+    foreach candidate $onsets {
+        if {$candidate >= $trigger && $candidate <= $trigger + 1e-9} { set onset $candidate; break }
+    }
+    if {$onset eq {}} {
+        if {$first} {
+            incr errors
+            lappend notes "photon at $trigger: no avalanche"
+        }
+        lappend events [list $trigger ignored]
+        continue
+    }
+    set class [channel::avalanche_class $time $busy $half $onset]
+    if {$first && $class ne "timed"} {
+        incr errors
+        lappend notes "photon at $trigger: the channel had not re-armed"
+    }
+    lappend avalanches [list $onset $class]
+    puts "# photon at [format %.2f [expr {$trigger * 1e9}]] ns: avalanche $class"
+
+    # QUENCH
+    set stop [measure::crossings $time $imon $avalanche_level fall $onset [expr {min($end, $onset + $quench_limit)}]]
+    if {[llength $stop] == 0} {
+        incr errors
+        lappend notes "avalanche at $onset not quenched within [expr {$quench_limit * 1e9}] ns"
+    } else {
+        measure::report avalanche_ns [expr {([lindex $stop 0] - $onset) * 1e9}]
+    }
+
+    set timed [expr {$first || $class eq "timed"}]
+    if {$class eq "race"} {
+        set timed [expr {[llength [measure::crossings $time $det $half rise $trigger [expr {$trigger + 1.5e-9}]]] > 0}]
+    }
+    lappend events [list $trigger [expr {$timed ? "photon" : "ignored"}]]
+}
+
+# TIMING OF EVERY DET EDGE
+set det_rises [measure::crossings $time $det $half rise 3e-9 $end]
+set timing [channel::attribute $det_rises $avalanches $channel::detect_window]
+incr errors [dict get $timing errors]
+set notes [concat $notes [dict get $timing notes]]
+
+# RE-ARMED AT THE END
+if {[measure::at $time $busy $end] > $half} {
+    incr errors
+    lappend notes "BUSY still high at the end of the run"
+}
+
+set result [channel::check $data $events {8e-9 13e-9}]
+incr errors [dict get $result errors]
+
+measure::report errors $errors %d
+foreach delay [dict get $timing delays] {
+    measure::report det_delay_ns [expr {$delay * 1e9}]
+}
+channel::diagnostics $result
+foreach note $notes {
+    puts "# $note"
+}
