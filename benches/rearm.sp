@@ -12,23 +12,23 @@ pickup rearm: photon pairs with the second photon across hold-off, reset, settle
 varmsrc armsrc 0 pwl(0 0 3n 0 3.1n {vdd})
 
 * PHOTON PAIRS
-* First photons at 14, 41, 68 and 95 ns. The second photons sit 3 and 5.8 ns (hold-off, then
-* reset), 7.8 ns and 9.9 ns after their first, so that the last two fall in the settle at tt.
+* First photons at 21, 48, 75 and 102 ns. The second photons sit 3 and 5.8 ns (hold-off, then
+* reset), 8.8 ns and 9.2 ns after their first, so that the last two fall in the settle at tt.
 vpairs trigpairs 0 pwl(0 0
-+ 14n 0 14.01n 1 14.06n 1 14.07n 0 17n 0 17.01n 1 17.06n 1 17.07n 0 19.8n 0 19.81n 1 19.86n 1 19.87n 0
-+ 41n 0 41.01n 1 41.06n 1 41.07n 0 48.8n 0 48.81n 1 48.86n 1 48.87n 0
-+ 68n 0 68.01n 1 68.06n 1 68.07n 0 77.9n 0 77.91n 1 77.96n 1 77.97n 0
-+ 95n 0 95.01n 1 95.06n 1 95.07n 0)
++ 21n 0 21.01n 1 21.06n 1 21.07n 0 24n 0 24.01n 1 24.06n 1 24.07n 0 26.8n 0 26.81n 1 26.86n 1 26.87n 0
++ 48n 0 48.01n 1 48.06n 1 48.07n 0 56.8n 0 56.81n 1 56.86n 1 56.87n 0
++ 75n 0 75.01n 1 75.06n 1 75.07n 0 84.2n 0 84.21n 1 84.26n 1 84.27n 0
++ 102n 0 102.01n 1 102.06n 1 102.07n 0)
 
 * The last second photon comes just after re-arm at every corner: a one-shot fires once BUSY
-* has fallen through half of VDD after the photon at 95 ns.
-cshot shot 0 1p
+* has fallen through half of VDD after the photon at 102 ns, and its pulse lasts 50 ps.
+cshot shot 0 1f
 rshot shot 0 1g
-bshot 0 shot i = (time > 96n && v(busy) < {0.5*vdd} && v(shot) < 1.2) ? 16u : 0
+bshot 0 shot i = (time > 103n && v(busy) < {0.5*vdd}) ? 16u*max(0, min(1, 10*(1.3 - v(shot)))) : 0
 btrig trig 0 v = max(v(trigpairs), (v(shot) > 0.1 && v(shot) < 0.9) ? 1 : 0)
 xspad anode trig imon spad ipk=1m
 
-.tran 10p 124n 0 10p
+.tran 10p 133n 0 10p
 .control
 run
 set wr_singlescale

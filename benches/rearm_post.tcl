@@ -5,7 +5,7 @@ set directory [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
 set data [measure::read [file join $directory rearm.dat]]
 
 # first photons of the pairs in rearm.sp, each must find the channel armed
-set firsts {14e-9 41e-9 68e-9 95e-9}
+set firsts {21e-9 48e-9 75e-9 102e-9}
 set avalanche_level 0.1e-3
 set quench_limit 10e-9
 
@@ -13,7 +13,7 @@ set time [measure::column $data time]
 set busy [measure::column $data v(busy)]
 set det [measure::column $data v(det)]
 set imon [measure::column $data v(imon)]
-set half [expr {0.5 * [measure::average $time [measure::column $data v(vdd)] 8e-9 13e-9]}]
+set half [expr {0.5 * [measure::average $time [measure::column $data v(vdd)] 10e-9 20e-9]}]
 set end [lindex $time end]
 set errors 0
 set notes {}
@@ -60,11 +60,13 @@ foreach trigger $triggers {
         measure::report avalanche_ns [expr {([lindex $stop 0] - $onset) * 1e9}]
     }
 
-    set timed [expr {$first || $class eq "timed"}]
-    if {$class eq "race"} {
-        set timed [expr {[llength [measure::crossings $time $det $half rise $trigger [expr {$trigger + 1.5e-9}]]] > 0}]
+    if {$first || $class eq "timed"} {
+        lappend events [list $trigger photon]
+    } elseif {$class eq "race"} {
+        lappend events [list $trigger race]
+    } else {
+        lappend events [list $trigger ignored]
     }
-    lappend events [list $trigger [expr {$timed ? "photon" : "ignored"}]]
 }
 
 # TIMING OF EVERY DET EDGE
@@ -79,7 +81,7 @@ if {[measure::at $time $busy $end] > $half} {
     lappend notes "BUSY still high at the end of the run"
 }
 
-set result [channel::check $data $events {8e-9 13e-9}]
+set result [channel::check $data $events {10e-9 20e-9}]
 incr errors [dict get $result errors]
 
 measure::report errors $errors %d

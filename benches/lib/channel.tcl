@@ -53,7 +53,8 @@ proc channel::derive {data} {
 
 # Columns of the data: anode det busy detc qg rg rm vdd vddh ivdd ivddh, plus lv_*
 # (LV nodes) and hv_* (HV gate stresses). Events are {time kind} pairs, kind one of
-# photon, ignored (a photon that must not be detected), armlow and armhigh.
+# photon, ignored (a photon that must not be detected), race (a photon just before BUSY falls,
+# which may be timed or not), armlow and armhigh.
 proc channel::check {data events idle_window} {
     variable lv_limit
     variable hv_limit
@@ -92,6 +93,7 @@ proc channel::check {data events idle_window} {
 
     set photons {}
     set ignored {}
+    set races {}
     set armlow {}
     set armhigh {}
     foreach event $events {
@@ -99,6 +101,7 @@ proc channel::check {data events idle_window} {
         switch -- $kind {
             photon { lappend photons $at }
             ignored { lappend ignored $at }
+            race { lappend races $at }
             armlow { lappend armlow $at }
             armhigh { lappend armhigh $at }
             default { error "channel: unknown event kind $kind" }
@@ -118,8 +121,9 @@ proc channel::check {data events idle_window} {
     set qg_falls [measure::crossings $time $qg $qg_level fall $first_arm $end]
     set detc_rises [measure::crossings $time $detc $half rise $first_arm $end]
 
-    if {[llength $det_rises] != [llength $photons]} {
-        incr errors [expr {abs([llength $det_rises] - [llength $photons])}]
+    set expected [expr {[llength $photons] + [race_edges $time $det $half $races]}]
+    if {[llength $det_rises] != $expected} {
+        incr errors [expr {abs([llength $det_rises] - $expected)}]
         lappend notes "[llength $det_rises] DET edges for [llength $photons] photons"
     }
 
@@ -131,7 +135,7 @@ proc channel::check {data events idle_window} {
         set next $end
         set next_kind end
         foreach other $sorted {
-            if {[lindex $other 0] > $at && [lindex $other 1] ne "ignored"} {
+            if {[lindex $other 0] > $at && [lindex $other 1] ni {ignored race}} {
                 lassign $other next next_kind
                 break
             }
@@ -186,7 +190,7 @@ proc channel::check {data events idle_window} {
     foreach rise $detc_rises {
         if {[measure::at $time $busy $rise] > $half || [measure::at $time $arm $rise] < $half} continue
         set explained 0
-        foreach at $photons {
+        foreach at [concat $photons $races] {
             if {$rise >= $at && $rise <= $at + $detect_window} { set explained 1 }
         }
         if {!$explained} {
@@ -200,6 +204,12 @@ proc channel::check {data events idle_window} {
     foreach fall $busy_falls {
         # BUSY also falls with its supply, which is no re-arm
         if {[measure::at $time $vdd $fall] < 1.8 * $half} continue
+        # an avalanche that raced BUSY is already lifting the anode
+        set racing 0
+        foreach at $races {
+            if {$fall >= $at && $fall <= $at + $detect_window} { set racing 1 }
+        }
+        if {$racing} continue
         set error [expr {[measure::at $time $anode $fall] - $idle}]
         lappend rearm_errors $error
         if {abs($error) > $idle_tolerance} {
@@ -301,6 +311,18 @@ proc channel::vddh_peak {data} {
         set peak [expr {max($peak, -$current)}]
     }
     return $peak
+}
+
+# DET edges that race photons gave within the detection window
+proc channel::race_edges {time det half races} {
+    variable detect_window
+    set count 0
+    foreach at $races {
+        if {[llength [measure::crossings $time $det $half rise $at [expr {$at + $detect_window}]]] > 0} {
+            incr count
+        }
+    }
+    return $count
 }
 
 # Class of an avalanche for the timing check: timed when the channel is armed at its onset,
