@@ -24,7 +24,7 @@ vpairs trigpairs 0 pwl(0 0
 * has fallen through half of VDD after the photon at 102 ns, and its pulse lasts 50 ps.
 cshot shot 0 1f
 rshot shot 0 1g
-bshot 0 shot i = (time > 103n && v(busy) < {0.5*vdd}) ? 16u*max(0, min(1, 10*(1.3 - v(shot)))) : 0
+bshot 0 shot i = (time > 106n && v(busy) < {0.5*vdd}) ? 16u*max(0, min(1, 10*(1.3 - v(shot)))) : 0
 btrig trig 0 v = max(v(trigpairs), (v(shot) > 0.1 && v(shot) < 0.9) ? 1 : 0)
 xspad anode trig imon spad ipk=1m
 

@@ -6,6 +6,7 @@ set data [measure::read [file join $directory rearm.dat]]
 
 # first photons of the pairs in rearm.sp, each must find the channel armed
 set firsts {21e-9 48e-9 75e-9 102e-9}
+set shot_from 106e-9
 set avalanche_level 0.1e-3
 set quench_limit 10e-9
 
@@ -31,6 +32,8 @@ foreach trigger $triggers {
     foreach at $firsts {
         if {abs($trigger - $at) < 0.1e-9} { set first 1 }
     }
+    # the one-shot photon just after re-arm must be timed as well
+    if {$trigger > $shot_from} { set first 1 }
     set onset {}
     foreach candidate $onsets {
         if {$candidate >= $trigger && $candidate <= $trigger + 1e-9} { set onset $candidate; break }
