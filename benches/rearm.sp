@@ -12,23 +12,22 @@ pickup rearm: photon pairs with the second photon across hold-off, reset, settle
 varmsrc armsrc 0 pwl(0 0 3n 0 3.1n {vdd})
 
 * PHOTON PAIRS
-* First photons at 21, 48, 75 and 102 ns. The second photons sit 3 and 5.8 ns (hold-off, then
-* reset), 8.8 ns and 9.2 ns after their first, so that the last two fall in the settle at tt.
+* First photons at 21, 51 and 81 ns, 30 ns apart for the requench at ss_hot. The second photons
+* sit 3 and 5.8 ns (hold-off, then reset), 7.3 ns and 9.3 ns after their first.
 vpairs trigpairs 0 pwl(0 0
 + 21n 0 21.01n 1 21.06n 1 21.07n 0 24n 0 24.01n 1 24.06n 1 24.07n 0 26.8n 0 26.81n 1 26.86n 1 26.87n 0
-+ 48n 0 48.01n 1 48.06n 1 48.07n 0 56.8n 0 56.81n 1 56.86n 1 56.87n 0
-+ 75n 0 75.01n 1 75.06n 1 75.07n 0 84.2n 0 84.21n 1 84.26n 1 84.27n 0
-+ 102n 0 102.01n 1 102.06n 1 102.07n 0)
++ 51n 0 51.01n 1 51.06n 1 51.07n 0 58.3n 0 58.31n 1 58.36n 1 58.37n 0
++ 81n 0 81.01n 1 81.06n 1 81.07n 0 90.3n 0 90.31n 1 90.36n 1 90.37n 0)
 
-* The last second photon comes just after re-arm at every corner: a one-shot fires once BUSY
-* has fallen through half of VDD after the photon at 102 ns, and its pulse lasts 50 ps.
+* The last photon comes just after re-arm at every corner: a one-shot fires once BUSY has
+* fallen through half of VDD after the pair at 81 ns, and its pulse lasts 50 ps.
 cshot shot 0 1f
 rshot shot 0 1g
-bshot 0 shot i = (time > 106n && v(busy) < {0.5*vdd}) ? 16u*max(0, min(1, 10*(1.3 - v(shot)))) : 0
+bshot 0 shot i = (time > 83n && v(busy) < {0.5*vdd}) ? 16u*max(0, min(1, 10*(1.3 - v(shot)))) : 0
 btrig trig 0 v = max(v(trigpairs), (v(shot) > 0.1 && v(shot) < 0.9) ? 1 : 0)
 xspad anode trig imon spad ipk=1m
 
-.tran 10p 133n 0 10p
+.tran 10p 126n 0 10p
 .control
 run
 set wr_singlescale

@@ -5,8 +5,8 @@ set directory [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
 set data [measure::read [file join $directory rearm.dat]]
 
 # first photons of the pairs in rearm.sp, each must find the channel armed
-set firsts {21e-9 48e-9 75e-9 102e-9}
-set shot_from 106e-9
+set firsts {21e-9 51e-9 81e-9}
+set shot_from 83e-9
 set avalanche_level 0.1e-3
 set quench_limit 10e-9
 
@@ -21,8 +21,8 @@ set notes {}
 
 # PHOTONS AND AVALANCHES
 set triggers [measure::crossings $time [measure::column $data v(trig)] 0.5 rise]
-if {[llength $triggers] != 9} {
-    error "rearm: [llength $triggers] photons in the run, expected 9"
+if {[llength $triggers] != 8} {
+    error "rearm: [llength $triggers] photons in the run, expected 8"
 }
 set onsets [measure::crossings $time $imon $avalanche_level rise 3e-9 $end]
 set avalanches {}
