@@ -4,9 +4,9 @@ source [file join [file dirname [info script]] lib channel.tcl]
 set directory [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
 set data [measure::read [file join $directory rearm.dat]]
 
-# first photons of the pairs in rearm.sp, each must find the channel armed
+# photons of the pairs in rearm.sp; each first photon must find the channel armed
 set firsts {21e-9 51e-9 81e-9}
-set shot_from 83e-9
+set seconds {24e-9 26.8e-9 58.3e-9 90.3e-9}
 set avalanche_level 0.1e-3
 set quench_limit 10e-9
 
@@ -28,12 +28,11 @@ set onsets [measure::crossings $time $imon $avalanche_level rise 3e-9 $end]
 set avalanches {}
 set events {{3e-9 armhigh}}
 foreach trigger $triggers {
-    set first 0
-    foreach at $firsts {
-        if {abs($trigger - $at) < 0.1e-9} { set first 1 }
-    }
     # the one-shot photon just after re-arm must be timed as well
-    if {$trigger > $shot_from} { set first 1 }
+    set first 1
+    foreach at $seconds {
+        if {abs($trigger - $at) < 0.1e-9} { set first 0 }
+    }
     set onset {}
     foreach candidate $onsets {
         if {$candidate >= $trigger && $candidate <= $trigger + 1e-9} { set onset $candidate; break }
