@@ -3,7 +3,7 @@ namespace eval channel {
     variable hv_limit 3.3
     variable anode_quenched 1.9
     variable idle_tolerance 0.020
-    variable detect_window 3e-9
+    variable detect_window 1.5e-9
     variable quench_window 8e-9
     variable mq_on 0.65
     variable mr_on 0.7
@@ -310,7 +310,8 @@ proc channel::stress {data} {
 }
 
 # The data holds the columns of the roles and of the stress tables. Events are {time kind}
-# pairs, kind one of photon, ignored (a photon that must not be detected), armlow and armhigh.
+# pairs, kind one of photon, ignored (a photon that must not be detected), race (a photon
+# just before BUSY falls, which may be timed or not), armlow and armhigh.
 proc channel::check {data events idle_window} {
     variable lv_limit
     variable hv_limit
@@ -353,6 +354,7 @@ proc channel::check {data events idle_window} {
 
     set photons {}
     set ignored {}
+    set races {}
     set armlow {}
     set armhigh {}
     foreach event $events {
@@ -360,6 +362,7 @@ proc channel::check {data events idle_window} {
         switch -- $kind {
             photon { lappend photons $at }
             ignored { lappend ignored $at }
+            race { lappend races $at }
             armlow { lappend armlow $at }
             armhigh { lappend armhigh $at }
             default { error "channel: unknown event kind $kind" }
@@ -381,8 +384,9 @@ proc channel::check {data events idle_window} {
     set qg_falls [measure::crossings $time $qg $qg_level fall $first_arm $end]
     set detc_rises [measure::crossings $time $detc $half rise $first_arm $end]
 
-    if {[llength $det_rises] != [llength $photons]} {
-        incr errors [expr {abs([llength $det_rises] - [llength $photons])}]
+    set expected [expr {[llength $photons] + [race_edges $time $det $half $races]}]
+    if {[llength $det_rises] != $expected} {
+        incr errors [expr {abs([llength $det_rises] - $expected)}]
         lappend notes "[llength $det_rises] DET edges for [llength $photons] photons"
     }
 
@@ -394,7 +398,7 @@ proc channel::check {data events idle_window} {
         set next $end
         set next_kind end
         foreach other $sorted {
-            if {[lindex $other 0] > $at && [lindex $other 1] ne "ignored"} {
+            if {[lindex $other 0] > $at && [lindex $other 1] ni {ignored race}} {
                 lassign $other next next_kind
                 break
             }
@@ -465,7 +469,7 @@ proc channel::check {data events idle_window} {
     foreach rise $detc_rises {
         if {[measure::at $time $busy $rise] > $half || [measure::at $time $arm $rise] < $half} continue
         set explained 0
-        foreach at $photons {
+        foreach at [concat $photons $races] {
             if {$rise >= $at && $rise <= $at + $detect_window} { set explained 1 }
         }
         if {!$explained} {
@@ -479,6 +483,12 @@ proc channel::check {data events idle_window} {
     foreach fall $busy_falls {
         # BUSY also falls with its supply, which is no re-arm
         if {[measure::at $time $vdd $fall] < 1.8 * $half} continue
+        # an avalanche that raced BUSY is already lifting the anode
+        set racing 0
+        foreach at $races {
+            if {$fall >= $at && $fall <= $at + $detect_window} { set racing 1 }
+        }
+        if {$racing} continue
         set error [expr {[measure::at $time $anode $fall] - $idle}]
         lappend rearm_errors $error
         if {abs($error) > $idle_tolerance} {
@@ -566,6 +576,81 @@ proc channel::vddh_peak {data} {
         set peak [expr {max($peak, -$current)}]
     }
     return $peak
+}
+
+# DET edges that race photons gave within the detection window
+proc channel::race_edges {time det half races} {
+    variable detect_window
+    set count 0
+    foreach at $races {
+        if {[llength [measure::crossings $time $det $half rise $at [expr {$at + $detect_window}]]] > 0} {
+            incr count
+        }
+    }
+    return $count
+}
+
+# Class of an avalanche for the timing check: timed when the channel is armed at its onset,
+# race when BUSY falls less than race_window after it (either outcome is allowed), blind otherwise
+proc channel::avalanche_class {time busy half onset {race_window 1.2e-9}} {
+    if {[measure::at $time $busy $onset] < $half} {
+        return timed
+    }
+    if {[llength [measure::crossings $time $busy $half fall $onset [expr {$onset + $race_window}]]] > 0} {
+        return race
+    }
+    return blind
+}
+
+# Match every DET edge to the latest avalanche that starts before it. Avalanches are
+# {onset class} pairs. An edge is wrong when it is more than window after its avalanche,
+# has none, or belongs to a blind avalanche; a timed avalanche with no edge is missed.
+proc channel::attribute {det_rises avalanches window} {
+    set sorted [lsort -real -index 0 $avalanches]
+    foreach avalanche $sorted {
+        lassign $avalanche onset class
+        if {$class ni {timed race blind}} {
+            error "channel: unknown avalanche class $class"
+        }
+        set edges($onset) 0
+    }
+    set errors 0
+    set notes {}
+    set delays {}
+    foreach rise [lsort -real $det_rises] {
+        set owner {}
+        foreach avalanche $sorted {
+            if {[lindex $avalanche 0] <= $rise} { set owner $avalanche }
+        }
+        if {$owner eq {}} {
+            incr errors
+            lappend notes "DET edge at $rise with no avalanche before it"
+            continue
+        }
+        lassign $owner onset class
+        set delay [expr {$rise - $onset}]
+        incr edges($onset)
+        if {$class eq "blind"} {
+            incr errors
+            lappend notes "DET edge at $rise for the blind avalanche at $onset"
+        } elseif {$delay > $window} {
+            incr errors
+            lappend notes "DET edge at $rise is [format %.2f [expr {$delay * 1e9}]] ns after its avalanche"
+        } elseif {$edges($onset) > 1} {
+            incr errors
+            lappend notes "second DET edge at $rise for the avalanche at $onset"
+        } else {
+            lappend delays $delay
+        }
+    }
+    foreach avalanche $sorted {
+        lassign $avalanche onset class
+        if {$class eq "timed" && $edges($onset) == 0} {
+            incr errors
+            lappend notes "avalanche at $onset was not timed"
+        }
+    }
+    return [dict create errors $errors notes $notes delays $delays]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
