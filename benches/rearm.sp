@@ -3,13 +3,14 @@ pickup rearm: photon pairs with the second photon across hold-off, reset, settle
 .include spice/pickup.spice
 .include benches/lib/spad.spice
 .include benches/lib/armlow.spice
-.param vthn=0.8 vth=0.1 homin=1 trim2=0 trim1=0 trim0=0
+.param vthn=0.2 vth=0.1 homin=1 trim2=0 trim1=0 trim0=0
 .include benches/lib/supplies.spice
 .include benches/lib/pins.spice
+.include benches/lib/channel_save.spice
 .include benches/lib/modes.spice
 .option method=gear reltol=1e-4
 
-varmsrc armsrc 0 pwl(0 0 3n 0 3.1n {vdd})
+varmsrc armsrc 0 pwl(0 0 3n 0 3.1n {vdd*armed})
 
 * PHOTON PAIRS
 * First photons at 21, 51 and 81 ns, 30 ns apart for the requench at ss_hot. The second photons
@@ -33,6 +34,6 @@ run
 set wr_singlescale
 set wr_vecnames
 rusage tranpoints trantime
-wrdata rearm.dat v(anode) v(det) v(busy) v(arm) v(vdd) v(vddh) i(vvdd) i(vvddh) v(trig) v(imon) v(xchan.detc) v(xchan.en) v(xchan.qg) v(xchan.rg) v(xchan.rgb) v(xchan.xresetnet.rm) v(xchan.vcas) v(xchan.xtia.xs) v(xchan.xtia.fb) v(xchan.out) v(xchan.outref) v(xchan.vrst) v(xchan.fbrep)
+wrdata rearm.dat $channel_vectors v(trig) v(imon)
 .endc
 .end
