@@ -145,11 +145,14 @@ Every bench runs with `.option method=gear reltol=1e-4 rshunt=1e9`. The 1 GOhm s
 every node to ground lets the operating point of the whole channel converge; it adds about
 1 nA per volt to each node, far below every bias current of the design.
 
-The operating point of the high-voltage level shifters does not converge from scratch
-even though their state follows QON and RON, so every channel transient starts from the
-state that ARM low holds (MQ on, MR off), given by `.ic` on the two shifter latches, VQL
-and the two gate nodes (`benches/lib/armlow.spice`). ARM then stays low for 1 to 3 ns.
-The startup bench needs no initial state: it starts with both supplies at 0 V.
+The operating point of the high-voltage level shifters does not converge from scratch,
+even with `.nodeset` on their latches. Every channel transient therefore starts from `.ic`
+values of the state that ARM low holds (MQ on, MR off) on the two shifter latches, VQL and
+the two gate nodes (`benches/lib/armlow.spice`). The values are not typed in: each run
+first holds ARM low for 2 us, which settles the VQL regulator at every corner, and its last
+point becomes the start state of the bench's own transient. ARM then stays low for 1 to
+3 ns. The startup bench needs no initial state, because it starts with both supplies at
+0 V.
 
 The jitter is an estimate. The step bench runs `.noise` on a second, armed copy of the
 front end with its own supplies; the channel itself is switched off by `alter` first, so
