@@ -136,12 +136,13 @@ C {lab_pin.sym} 680 160 0 0 {name=l21g lab=VCG}
 C {lab_pin.sym} 720 190 0 1 {name=l21s lab=SA}
 C {lab_pin.sym} 720 160 0 1 {name=l21b lab=VSS}
 T {wide, fast pull at 1.08 V} 790 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 320 0 0 {name=MD1 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 320 0 0 {name=MD1 l=0.5u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 290 0 1 {name=l22s lab=VDDH}
 C {lab_pin.sym} 680 320 0 0 {name=l22g lab=DA}
 C {lab_pin.sym} 720 350 0 1 {name=l22d lab=DA}
 C {lab_pin.sym} 720 320 0 1 {name=l22b lab=VDDH}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 480 0 0 {name=MM1 l=0.5u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {wide, so that VSG stays near 3.0 V when ML1 saturates the cascode at ff_cold} 790 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 480 0 0 {name=MM1 l=0.5u w=36u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 450 0 1 {name=l23s lab=VDDH}
 C {lab_pin.sym} 680 480 0 0 {name=l23g lab=DA}
 C {lab_pin.sym} 720 510 0 1 {name=l23d lab=Y}
@@ -168,12 +169,12 @@ C {lab_pin.sym} 720 1090 0 1 {name=l27d lab=DB}
 C {lab_pin.sym} 680 1120 0 0 {name=l27g lab=VCG}
 C {lab_pin.sym} 720 1150 0 1 {name=l27s lab=SB}
 C {lab_pin.sym} 720 1120 0 1 {name=l27b lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 1280 0 0 {name=MD2 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 1280 0 0 {name=MD2 l=0.5u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 1250 0 1 {name=l28s lab=VDDH}
 C {lab_pin.sym} 680 1280 0 0 {name=l28g lab=DB}
 C {lab_pin.sym} 720 1310 0 1 {name=l28d lab=DB}
 C {lab_pin.sym} 720 1280 0 1 {name=l28b lab=VDDH}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 1440 0 0 {name=MM2 l=0.5u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 1440 0 0 {name=MM2 l=0.5u w=48u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 1410 0 1 {name=l29s lab=VDDH}
 C {lab_pin.sym} 680 1440 0 0 {name=l29g lab=DB}
 C {lab_pin.sym} 720 1470 0 1 {name=l29d lab=YB}
