@@ -294,18 +294,18 @@ C {lab_pin.sym} 2120 290 0 1 {name=l55d lab=S1}
 C {lab_pin.sym} 2080 320 0 0 {name=l55g lab=S1}
 C {lab_pin.sym} 2120 350 0 1 {name=l55s lab=VQL}
 C {lab_pin.sym} 2120 320 0 1 {name=l55b lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 480 0 0 {name=MA4 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 480 0 0 {name=MA4 l=1u w=100u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 450 0 1 {name=l56d lab=GQ}
 C {lab_pin.sym} 2080 480 0 0 {name=l56g lab=S1}
 C {lab_pin.sym} 2120 510 0 1 {name=l56s lab=VQL}
 C {lab_pin.sym} 2120 480 0 1 {name=l56b lab=VSS}
-T {stack current against MA5} 2190 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 640 0 0 {name=MA5 l=16u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {ten times MA3, so that it carries MA5 at the set point} 2190 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 640 0 0 {name=MA5 l=3u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 610 0 1 {name=l57s lab=VDDH}
 C {lab_pin.sym} 2080 640 0 0 {name=l57g lab=VQL}
 C {lab_pin.sym} 2120 670 0 1 {name=l57d lab=GQ}
 C {lab_pin.sym} 2120 640 0 1 {name=l57b lab=VDDH}
-T {about 1 uA} 2190 630 0 0 0.2 0.2 {}
+T {about 10 uA, so that GQ slews at a few mV/ns and MA7 idles near 10 uA} 2190 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 800 0 0 {name=MA6 l=1.8u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 770 0 1 {name=l58d lab=GQ}
 C {lab_pin.sym} 2080 800 0 0 {name=l58g lab=GQ}
@@ -322,7 +322,7 @@ C {sg13g2_pr/cap_cmim.sym} 2100 1120 0 0 {name=CQ model=cap_cmim w=70e-6 l=100e-
 C {lab_pin.sym} 2100 1090 0 1 {name=l60a lab=VQL}
 C {lab_pin.sym} 2100 1150 0 1 {name=l60b lab=VSS}
 T {10 pF takes the gate charge of QG and RG} 2140 1110 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 1280 0 0 {name=CK model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2100 1280 0 0 {name=CK model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 1250 0 1 {name=lcka lab=VQL}
 C {lab_pin.sym} 2100 1310 0 1 {name=lckb lab=GQ}
 T {kicks the sink gate when driver charge lands on VQL, since MA5 alone slews GQ at mV/ns} 2140 1270 0 0 0.2 0.2 {}
