@@ -136,12 +136,13 @@ C {lab_pin.sym} 680 160 0 0 {name=l21g lab=VCG}
 C {lab_pin.sym} 720 190 0 1 {name=l21s lab=SA}
 C {lab_pin.sym} 720 160 0 1 {name=l21b lab=VSS}
 T {wide, fast pull at 1.08 V} 790 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 320 0 0 {name=MD1 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 320 0 0 {name=MD1 l=0.5u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 290 0 1 {name=l22s lab=VDDH}
 C {lab_pin.sym} 680 320 0 0 {name=l22g lab=DA}
 C {lab_pin.sym} 720 350 0 1 {name=l22d lab=DA}
 C {lab_pin.sym} 720 320 0 1 {name=l22b lab=VDDH}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 480 0 0 {name=MM1 l=0.5u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {wide, so that VSG stays near 3.0 V when ML1 saturates the cascode at ff_cold} 790 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 480 0 0 {name=MM1 l=0.5u w=36u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 450 0 1 {name=l23s lab=VDDH}
 C {lab_pin.sym} 680 480 0 0 {name=l23g lab=DA}
 C {lab_pin.sym} 720 510 0 1 {name=l23d lab=Y}
@@ -168,12 +169,12 @@ C {lab_pin.sym} 720 1090 0 1 {name=l27d lab=DB}
 C {lab_pin.sym} 680 1120 0 0 {name=l27g lab=VCG}
 C {lab_pin.sym} 720 1150 0 1 {name=l27s lab=SB}
 C {lab_pin.sym} 720 1120 0 1 {name=l27b lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 1280 0 0 {name=MD2 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 1280 0 0 {name=MD2 l=0.5u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 1250 0 1 {name=l28s lab=VDDH}
 C {lab_pin.sym} 680 1280 0 0 {name=l28g lab=DB}
 C {lab_pin.sym} 720 1310 0 1 {name=l28d lab=DB}
 C {lab_pin.sym} 720 1280 0 1 {name=l28b lab=VDDH}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 1440 0 0 {name=MM2 l=0.5u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 1440 0 0 {name=MM2 l=0.5u w=48u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 1410 0 1 {name=l29s lab=VDDH}
 C {lab_pin.sym} 680 1440 0 0 {name=l29g lab=DB}
 C {lab_pin.sym} 720 1470 0 1 {name=l29d lab=YB}
@@ -293,18 +294,18 @@ C {lab_pin.sym} 2120 290 0 1 {name=l55d lab=S1}
 C {lab_pin.sym} 2080 320 0 0 {name=l55g lab=S1}
 C {lab_pin.sym} 2120 350 0 1 {name=l55s lab=VQL}
 C {lab_pin.sym} 2120 320 0 1 {name=l55b lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 480 0 0 {name=MA4 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 480 0 0 {name=MA4 l=1u w=100u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 450 0 1 {name=l56d lab=GQ}
 C {lab_pin.sym} 2080 480 0 0 {name=l56g lab=S1}
 C {lab_pin.sym} 2120 510 0 1 {name=l56s lab=VQL}
 C {lab_pin.sym} 2120 480 0 1 {name=l56b lab=VSS}
-T {stack current against MA5} 2190 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 640 0 0 {name=MA5 l=16u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {ten times MA3, so that it carries MA5 at the set point} 2190 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 640 0 0 {name=MA5 l=3u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 610 0 1 {name=l57s lab=VDDH}
 C {lab_pin.sym} 2080 640 0 0 {name=l57g lab=VQL}
 C {lab_pin.sym} 2120 670 0 1 {name=l57d lab=GQ}
 C {lab_pin.sym} 2120 640 0 1 {name=l57b lab=VDDH}
-T {about 1 uA} 2190 630 0 0 0.2 0.2 {}
+T {about 10 uA, so that GQ slews at a few mV/ns and MA7 idles near 10 uA} 2190 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 800 0 0 {name=MA6 l=1.8u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 770 0 1 {name=l58d lab=GQ}
 C {lab_pin.sym} 2080 800 0 0 {name=l58g lab=GQ}
@@ -321,7 +322,7 @@ C {sg13g2_pr/cap_cmim.sym} 2100 1120 0 0 {name=CQ model=cap_cmim w=70e-6 l=100e-
 C {lab_pin.sym} 2100 1090 0 1 {name=l60a lab=VQL}
 C {lab_pin.sym} 2100 1150 0 1 {name=l60b lab=VSS}
 T {10 pF takes the gate charge of QG and RG} 2140 1110 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 1280 0 0 {name=CK model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2100 1280 0 0 {name=CK model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 1250 0 1 {name=lcka lab=VQL}
 C {lab_pin.sym} 2100 1310 0 1 {name=lckb lab=GQ}
 T {kicks the sink gate when driver charge lands on VQL, since MA5 alone slews GQ at mV/ns} 2140 1270 0 0 0.2 0.2 {}
