@@ -11,10 +11,10 @@ pickup cycle: two photons 17 ns apart, then dark
 .option method=gear reltol=1e-4
 
 varmsrc armsrc 0 pwl(0 0 3n 0 3.1n {vdd*armed})
-vtrig trig 0 pwl(0 0 21n 0 21.01n 1 21.06n 1 21.07n 0 38n 0 38.01n 1 38.06n 1 38.07n 0)
+vtrig trig 0 pwl(0 0 31n 0 31.01n 1 31.06n 1 31.07n 0 48n 0 48.01n 1 48.06n 1 48.07n 0)
 xspad anode trig imon spad ipk=1m
 
-.tran 10p 60n 0 10p
+.tran 10p 70n 0 10p
 .control
 run
 set wr_singlescale

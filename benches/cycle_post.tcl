@@ -5,8 +5,8 @@ set directory [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
 set data [measure::read [file join $directory cycle.dat]]
 
 # events as in cycle.sp
-set events {{3e-9 armhigh} {21e-9 photon} {38e-9 photon}}
-set result [channel::check $data $events {10e-9 20e-9}]
+set events {{3e-9 armhigh} {31e-9 photon} {48e-9 photon}}
+set result [channel::check $data $events {20e-9 30e-9}]
 
 measure::report errors [dict get $result errors] %d
 measure::report static_power_mw [expr {[dict get $result static_power] * 1e3}]
