@@ -40,20 +40,20 @@ C {lab_pin.sym} -20 330 0 0 {name=l14 lab=PB}
 C {lab_pin.sym} 20 360 0 1 {name=l15 lab=NL}
 C {lab_pin.sym} 20 330 0 1 {name=l16 lab=VDD}
 T {10 uA into the sink diode} -40 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 330 0 0 {name=MLN l=0.6u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 330 0 0 {name=MLN l=0.8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 300 0 1 {name=l17 lab=NL}
 C {lab_pin.sym} 280 330 0 0 {name=l18 lab=NL}
 C {lab_pin.sym} 320 360 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 320 330 0 1 {name=l20 lab=VSS}
 T {one fifteenth of a sink} 260 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 330 0 0 {name=MS1 l=0.6u w=30u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 330 0 0 {name=MS1 l=0.8u w=30u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 300 0 1 {name=l21 lab=D1}
 C {lab_pin.sym} 580 330 0 0 {name=l22 lab=NL}
 C {lab_pin.sym} 620 360 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 620 330 0 1 {name=l24 lab=VSS}
 T {150 uA. Longer sinks match better} 560 380 0 0 0.2 0.2 {}
 T {but load D1 and cost delay.} 560 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 330 0 0 {name=MS2 l=0.6u w=30u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 330 0 0 {name=MS2 l=0.8u w=30u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 300 0 1 {name=l25 lab=D2}
 C {lab_pin.sym} 880 330 0 0 {name=l26 lab=NL}
 C {lab_pin.sym} 920 360 0 1 {name=l27 lab=VSS}
