@@ -22,4 +22,7 @@ if {[llength [dict get $result restores]] > 0} {
     measure::report restore_error_mv [expr {abs($restore) * 1e3}]
     measure::report restore_error_signed_mv [expr {$restore * 1e3}]
 }
+foreach value [channel::thresholds $data {31e-9 48e-9}] {
+    measure::report threshold_at_photon_mv [expr {$value * 1e3}]
+}
 channel::diagnostics $result

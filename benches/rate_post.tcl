@@ -18,4 +18,11 @@ foreach error [dict get $result rearm_errors] {
 }
 measure::report missed_restores $missed %d
 measure::report errors [dict get $result errors] %d
+set photons {}
+foreach event $events {
+    if {[lindex $event 1] eq "photon"} { lappend photons [lindex $event 0] }
+}
+foreach value [channel::thresholds $data $photons] {
+    measure::report threshold_at_photon_mv [expr {$value * 1e3}]
+}
 channel::diagnostics $result

@@ -419,5 +419,16 @@ check "late, blind, doubled and missed DET edges are counted" {
     expect_error {channel::attribute {10.5e-9} {{10e-9 armed}} 1.5e-9} "*unknown avalanche class*"
 }
 
+check "threshold met by each photon" {
+    set data [dict create time {0 1e-9 2e-9 3e-9 4e-9} v(xchan.out) {0.30 0.30 0.29 0.24 0.10} v(xchan.outref) {0.20 0.20 0.20 0.20 0.20}]
+    set values [channel::thresholds $data {2.05e-9 4e-9} 50e-12]
+    near [lindex $values 0] 0.090 0.001
+    near [lindex $values 1] -0.093 0.001
+    set swapped [dict create time {0 1e-9 2e-9 3e-9 4e-9} v(xchan.out) {0.20 0.20 0.20 0.20 0.20} v(xchan.outref) {0.30 0.30 0.29 0.24 0.10}]
+    near [lindex [channel::thresholds $swapped {2.05e-9} 50e-12] 0] -0.090 0.001
+    expect_error {channel::thresholds [dict remove $data v(xchan.outref)] {2e-9}} "*no column*"
+    expect_error {channel::thresholds $data {0.01e-9}} "*outside the run*"
+}
+
 puts "tests: $passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -128,7 +128,7 @@ namespace eval channel {
     }
 
     # LV devices that share a net with an HV device, the only places where a VDDH-domain
-    # swing can reach the core, and the comparator's input pair. Each is held to lv_limit
+    # swing can reach the core, and the devices on OUT and OUTREF. Each is held to lv_limit
     # between every pair of terminals.
     variable lv_devices {
         xchan.xbias.xmnc             xchan.nb                 xchan.xbias.nc           0
@@ -148,11 +148,15 @@ namespace eval channel {
         xchan.xtia.xcore.xmxk        xchan.en                 xchan.xtia.xs            xchan.xtia.xk
         xchan.xcmp.xm1               xchan.out                xchan.xcmp.d1            xchan.xcmp.tail
         xchan.xcmp.xm2               xchan.outref             xchan.xcmp.d2            xchan.xcmp.tail
+        xchan.xtia.xcore.xmsa        busy                     vthp                     xchan.out
+        xchan.xtia.xcore.xmsap       xchan.xtia.xcore.busyb   xchan.out                vthp
+        xchan.xtia.xcore.xmsb        busy                     vthn                     xchan.outref
+        xchan.xtia.xcore.xmsbp       xchan.xtia.xcore.busyb   xchan.outref             vthn
     }
 
-    # The coupling capacitor pulls OUT below VSS during an avalanche. OUT and OUTREF face
-    # only the comparator's input gates, the coupling capacitors and poly, so they are held
-    # between the terminals of the input pair above and not against the rails.
+    # The coupling capacitor pulls OUT below VSS during an avalanche, so OUT and OUTREF are
+    # held between the terminals of the devices on them (input pair, restore switches) and
+    # not against the rails.
     variable lv_coupled_nodes {xchan.out xchan.outref}
 
     # LV nodes held to lv_limit against both VSS and VDD: every non-supply node of the LV
@@ -576,6 +580,19 @@ proc channel::vddh_peak {data} {
         set peak [expr {max($peak, -$current)}]
     }
     return $peak
+}
+
+# Threshold that each photon meets: V(OUT) - V(OUTREF) just before it
+proc channel::thresholds {data photons {lead 50e-12}} {
+    set time [measure::column $data time]
+    set out [measure::column $data v(xchan.out)]
+    set outref [measure::column $data v(xchan.outref)]
+    set values {}
+    foreach at $photons {
+        set when [expr {$at - $lead}]
+        lappend values [expr {[measure::at $time $out $when] - [measure::at $time $outref $when]}]
+    }
+    return $values
 }
 
 # DET edges that race photons gave within the detection window
