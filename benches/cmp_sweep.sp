@@ -10,7 +10,7 @@ vshift shift 0 0
 * THRESHOLD 50 mV
 ibias1 0 ibias1 10u
 xbias1 ibias1 nb1 pb1 vcas1 vrst1 fbrep1 pt1 0 vddh vdd vddh 0 bias
-xtia1 anode1 out1 outref1 vthp1 vthn1 vdd 0 0 vcas1 fbrep1 pt1 vdd 0 tia
+xtia1 anode1 out1 outref1 vthp1 vthn1 vdd 0 vcas1 fbrep1 pt1 vdd 0 tia
 xcmp1 out1 outref1 detc1 nb1 pb1 vdd 0 cmp
 vthn1src thn1 0 0.2
 rthn1 thn1 vthn1 50
@@ -26,7 +26,7 @@ iac1 0 anode1 dc 0 ac 1
 * THRESHOLD 150 mV
 ibias2 0 ibias2 10u
 xbias2 ibias2 nb2 pb2 vcas2 vrst2 fbrep2 pt2 0 vddh vdd vddh 0 bias
-xtia2 anode2 out2 outref2 vthp2 vthn2 vdd 0 0 vcas2 fbrep2 pt2 vdd 0 tia
+xtia2 anode2 out2 outref2 vthp2 vthn2 vdd 0 vcas2 fbrep2 pt2 vdd 0 tia
 xcmp2 out2 outref2 detc2 nb2 pb2 vdd 0 cmp
 vthn2src thn2 0 0.2
 rthn2 thn2 vthn2 50
@@ -42,7 +42,7 @@ iac2 0 anode2 dc 0 ac 1
 * THRESHOLD 250 mV
 ibias3 0 ibias3 10u
 xbias3 ibias3 nb3 pb3 vcas3 vrst3 fbrep3 pt3 0 vddh vdd vddh 0 bias
-xtia3 anode3 out3 outref3 vthp3 vthn3 vdd 0 0 vcas3 fbrep3 pt3 vdd 0 tia
+xtia3 anode3 out3 outref3 vthp3 vthn3 vdd 0 vcas3 fbrep3 pt3 vdd 0 tia
 xcmp3 out3 outref3 detc3 nb3 pb3 vdd 0 cmp
 vthn3src thn3 0 0.2
 rthn3 thn3 vthn3 50
@@ -58,7 +58,7 @@ iac3 0 anode3 dc 0 ac 1
 * THRESHOLD 400 mV
 ibias4 0 ibias4 10u
 xbias4 ibias4 nb4 pb4 vcas4 vrst4 fbrep4 pt4 0 vddh vdd vddh 0 bias
-xtia4 anode4 out4 outref4 vthp4 vthn4 vdd 0 0 vcas4 fbrep4 pt4 vdd 0 tia
+xtia4 anode4 out4 outref4 vthp4 vthn4 vdd 0 vcas4 fbrep4 pt4 vdd 0 tia
 xcmp4 out4 outref4 detc4 nb4 pb4 vdd 0 cmp
 vthn4src thn4 0 0.2
 rthn4 thn4 vthn4 50

@@ -16,7 +16,7 @@ rthn thn vthn 50
 
 * CHANNEL
 xbias ibias nb pb vcas vrst fbrep pt 0 vddh vdd vddh 0 bias
-xtia anode out outref vthp vthn en enb 0 vcas fbrep pt vdd_tia 0 tia
+xtia anode out outref vthp vthn en enb vcas fbrep pt vdd_tia 0 tia
 xcmp out outref detc nb pb vdd 0 cmp
 cdetc detc 0 20f
 cspad anode 0 2p
@@ -37,7 +37,7 @@ vvddh2 vddh2 0 {vddh}
 xbias2 ibias2 nb2 pb2 vcas2 vrst2 fbrep2 pt2 0 vddh2 vdd2 vddh2 0 bias
 ibias2 vdd2 ibias2 10u
 xamp2 xs2 fba2 x12 en pt2 vdd2 0 tia_amp
-xcore2 anode2 xs2 fbc2 xk2 xo2 out2 outref2 thp thn en enb 0 vcas2 fbrep2 pt2 vdd2 0 tia_core
+xcore2 anode2 xs2 fbc2 xk2 xo2 out2 outref2 thp thn en enb vcas2 fbrep2 pt2 vdd2 0 tia_core
 xwires2 xs2 fbc2 x12 xk2 xo2 out2 outref2 0 tia_wires
 cspad2 anode2 0 2p
 cdrains2 anode2 0 0.4p

@@ -23,7 +23,7 @@ vvdd2 vdd2 0 {vdd}
 vvddh2 vddh2 0 {vddh}
 ibias2 0 ibias2 10u
 xnbias ibias2 nb2 pb2 vcas2 vrst2 fbrep2 pt2 0 vddh2 vdd2 vddh2 0 bias
-xntia anode2 out2 outref2 vthp2 vthn2 vdd2 0 0 vcas2 fbrep2 pt2 vdd2 0 tia
+xntia anode2 out2 outref2 vthp2 vthn2 vdd2 0 vcas2 fbrep2 pt2 vdd2 0 tia
 vnthp vthp2 0 {vthn + vth}
 vnthn vthn2 0 {vthn}
 xnresetnet anode2 0 vddh2 vrst2 0 rnet

@@ -15,7 +15,7 @@ rthn thn vthn 50
 
 * BIAS AND TIA, 4.6 PC RESET
 xbias ibias nb pb vcas vrst fbrep pt 0 vddh vdd_bias vddh 0 bias
-xtia anode out outref vthp vthn en enb 0 vcas fbrep pt vdd 0 tia
+xtia anode out outref vthp vthn en enb vcas fbrep pt vdd 0 tia
 cspad anode 0 2p
 cdrains anode 0 0.4p
 ireset 0 vrst dc 0 ac 1 pwl(0 0 5n 0 5.4n 5.5m 6.67n 0)

@@ -5,7 +5,7 @@
 xbias IBIAS NB PB VCAS VRST FBREP PT VQL VDDOK VDD VDDH VSS bias
 
 * FRONT END
-xtia ANODE OUT OUTREF VTHP VTHN EN ENB BUSY VCAS FBREP PT VDD VSS tia
+xtia ANODE OUT OUTREF VTHP VTHN EN ENB VCAS FBREP PT VDD VSS tia
 xcmp OUT OUTREF DETC NB PB VDD VSS cmp
 
 * SEQUENCER AND TIMERS

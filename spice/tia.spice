@@ -1,7 +1,7 @@
 * TIA: loop amplifier around the sense and sink core
-.subckt tia ANODE OUT OUTREF VTHP VTHN EN ENB BUSY VCAS FBREP PT VDD VSS
+.subckt tia ANODE OUT OUTREF VTHP VTHN EN ENB VCAS FBREP PT VDD VSS
 xamp XS FB X1 EN PT VDD VSS tia_amp
-xcore ANODE XS FB XK XO OUT OUTREF VTHP VTHN EN ENB BUSY VCAS FBREP PT VDD VSS tia_core
+xcore ANODE XS FB XK XO OUT OUTREF VTHP VTHN EN ENB VCAS FBREP PT VDD VSS tia_core
 xwires XS FB X1 XK XO OUT OUTREF VSS tia_wires
 .ends
 

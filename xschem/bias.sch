@@ -156,23 +156,23 @@ C {lab_pin.sym} 800 1830 0 1 {name=l240 lab=VSS}
 T {about 45 ohm with its heads, zero for the VRST loop} 760 1850 0 0 0.2 0.2 {}
 T {VRST is held by a local loop through MRI, VRX, VRA and MRO, with CRS as its dominant pole.
 Its level is VGS of MRI less the RRL drop, so it follows the idle anode, which is VGS of the amplifier M2.} 0 2000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=MPF l=0.5u w=5.1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=MPF l=0.5u w=15.3u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 930 0 1 {name=l67 lab=FBREP}
 C {lab_pin.sym} -20 900 0 0 {name=l68 lab=PT}
 C {lab_pin.sym} 20 870 0 1 {name=l69 lab=VDD}
 C {lab_pin.sym} 20 900 0 1 {name=l70 lab=VDD}
-T {50 uA, trimmed 2 % for its VDS} -40 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 900 0 0 {name=MFR l=0.2u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {150 uA, trimmed 2 % for its VDS} -40 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 900 0 0 {name=MFR l=0.2u w=9u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 870 0 1 {name=l71 lab=DFR}
 C {lab_pin.sym} 380 900 0 0 {name=l72 lab=FBREP}
 C {lab_pin.sym} 420 930 0 1 {name=l73 lab=VSS}
 C {lab_pin.sym} 420 900 0 1 {name=l74 lab=VSS}
-T {M3 / 6} 360 950 0 0 0.2 0.2 {}
+T {M3 / 2, area for matching to M3} 360 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 900 0 0 {name=CFR model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 800 870 0 1 {name=l75 lab=FBREP}
 C {lab_pin.sym} 800 930 0 1 {name=l76 lab=VSS}
 T {holds FB in clamp} 760 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 900 0 0 {name=RFD w=1u l=4u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 900 0 0 {name=RFD w=3u l=4u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 870 0 1 {name=l77 lab=FBREP}
 C {lab_pin.sym} 1200 930 0 1 {name=l78 lab=DFR}
 T {drops MFR drain to the M3 drain level} 1160 950 0 0 0.2 0.2 {}

@@ -67,29 +67,6 @@ N 1000 410 1000 440 {lab=OUTREF}
 N 850 440 1000 440 {lab=OUTREF}
 N 1000 440 1100 440 {lab=OUTREF}
 N 850 470 850 440 {lab=OUTREF}
-N 1150 60 1320 60 {lab=VTHP}
-N 1320 60 1470 60 {lab=VTHP}
-N 1320 60 1320 130 {lab=VTHP}
-N 1470 60 1470 130 {lab=VTHP}
-N 1100 250 1320 250 {lab=OUT}
-N 1320 250 1470 250 {lab=OUT}
-N 1320 190 1320 250 {lab=OUT}
-N 1470 190 1470 250 {lab=OUT}
-N 1150 330 1320 330 {lab=VTHN}
-N 1320 330 1470 330 {lab=VTHN}
-N 1320 330 1320 350 {lab=VTHN}
-N 1470 330 1470 350 {lab=VTHN}
-N 1100 440 1320 440 {lab=OUTREF}
-N 1320 440 1470 440 {lab=OUTREF}
-N 1320 410 1320 440 {lab=OUTREF}
-N 1470 410 1470 440 {lab=OUTREF}
-N 1280 -260 1260 -260 {lab=BUSY}
-N 1260 -260 1260 -200 {lab=BUSY}
-N 1260 -200 1260 -150 {lab=BUSY}
-N 1260 -150 1280 -150 {lab=BUSY}
-N 1150 -200 1260 -200 {lab=BUSY}
-N 1320 -230 1320 -205 {lab=BUSYB}
-N 1320 -205 1320 -180 {lab=BUSYB}
 C {sg13g2_pr/sg13_hv_nmos.sym} -400 0 0 0 {name=HV1 l=0.45u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 0 0 1 {name=l1 lab=VSS}
 T {sense switch, no DC current, wide for the XS pole} -560 40 0 0 0.2 0.2 {}
@@ -116,7 +93,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 500 400 0 0 {name=MCLP l=0.13u w=8u ng=2 m=1 mode
 C {lab_pin.sym} 520 400 0 1 {name=l9 lab=VDD}
 C {lab_pin.sym} 480 400 0 0 {name=l10 lab=EN}
 T {At 1.08 V and cold, MCL alone has too little gate drive to bring FB down from the clamp entry level, and M3 then pulls the anode under VRST. This pmos half does the first few hundred mV.} 250 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 560 -100 0 0 {name=ROUT w=1u l=19u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 560 -100 0 0 {name=ROUT w=1u l=20.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
 T {5 kOhm, k R_OUT = 2 kOhm} 400 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -100 0 0 {name=MPC l=1u w=24u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -100 0 1 {name=l11 lab=VDD}
@@ -132,29 +109,6 @@ T {matched to RA} 1020 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 850 500 0 0 {name=CR model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
 C {lab_pin.sym} 850 530 0 1 {name=l13 lab=VDD}
 T {matched to CC, to VDD as XO is} 640 540 0 0 0.2 0.2 {}
-T {THRESHOLD RESTORE} 1240 -420 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -260 0 0 {name=MBP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 -290 0 1 {name=l14 lab=VDD}
-C {lab_pin.sym} 1320 -260 0 1 {name=l15 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -150 0 0 {name=MBN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 -120 0 1 {name=l16 lab=VSS}
-C {lab_pin.sym} 1320 -150 0 1 {name=l17 lab=VSS}
-C {lab_pin.sym} 1320 -205 0 1 {name=l18 lab=BUSYB}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 160 0 0 {name=MSA l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 160 0 1 {name=l19 lab=VSS}
-C {lab_pin.sym} 1280 160 0 0 {name=l20 lab=BUSY}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1450 160 0 0 {name=MSAP l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1470 160 0 1 {name=l21 lab=VDD}
-C {lab_pin.sym} 1430 160 0 0 {name=l22 lab=BUSYB}
-T {restores OUT to VTHP while BUSY, so no photon charge stays on CC} 1500 100 0 0 0.2 0.2 {}
-T {and XO's level at re-arm is the zero} 1500 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 380 0 0 {name=MSB l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 380 0 1 {name=l23 lab=VSS}
-C {lab_pin.sym} 1280 380 0 0 {name=l24 lab=BUSY}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1450 380 0 0 {name=MSBP l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1470 380 0 1 {name=l25 lab=VDD}
-C {lab_pin.sym} 1430 380 0 0 {name=l26 lab=BUSYB}
-T {matched to MSA and MSAP} 1500 340 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -60 0 1 {name=p1 lab=ANODE}
 C {opin.sym} -600 260 0 1 {name=p2 lab=XS}
 C {ipin.sym} -600 330 0 0 {name=p3 lab=FB}
@@ -166,7 +120,6 @@ C {ipin.sym} 1150 60 0 1 {name=p6 lab=VTHP}
 C {ipin.sym} 1150 330 0 1 {name=p7 lab=VTHN}
 C {ipin.sym} -600 200 0 0 {name=p8 lab=EN}
 C {ipin.sym} -600 400 0 0 {name=p9 lab=ENB}
-C {ipin.sym} 1150 -200 0 1 {name=p17 lab=BUSY}
 C {ipin.sym} -600 0 0 0 {name=p10 lab=VCAS}
 C {ipin.sym} 700 460 0 1 {name=p11 lab=FBREP}
 C {ipin.sym} -600 -200 0 0 {name=p12 lab=PT}

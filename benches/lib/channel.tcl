@@ -128,7 +128,7 @@ namespace eval channel {
     }
 
     # LV devices that share a net with an HV device, the only places where a VDDH-domain
-    # swing can reach the core, and the devices on OUT and OUTREF. Each is held to lv_limit
+    # swing can reach the core, and the comparator's input pair. Each is held to lv_limit
     # between every pair of terminals.
     variable lv_devices {
         xchan.xbias.xmnc             xchan.nb                 xchan.xbias.nc           0
@@ -148,14 +148,10 @@ namespace eval channel {
         xchan.xtia.xcore.xmxk        xchan.en                 xchan.xtia.xs            xchan.xtia.xk
         xchan.xcmp.xm1               xchan.out                xchan.xcmp.d1            xchan.xcmp.tail
         xchan.xcmp.xm2               xchan.outref             xchan.xcmp.d2            xchan.xcmp.tail
-        xchan.xtia.xcore.xmsa        busy                     vthp                     xchan.out
-        xchan.xtia.xcore.xmsap       xchan.xtia.xcore.busyb   xchan.out                vthp
-        xchan.xtia.xcore.xmsb        busy                     vthn                     xchan.outref
-        xchan.xtia.xcore.xmsbp       xchan.xtia.xcore.busyb   xchan.outref             vthn
     }
 
     # The coupling capacitor pulls OUT below VSS during an avalanche, so OUT and OUTREF are
-    # held between the terminals of the devices on them (input pair, restore switches) and
+    # held between the terminals of the devices on them (the comparator's input pair) and
     # not against the rails.
     variable lv_coupled_nodes {xchan.out xchan.outref}
 
