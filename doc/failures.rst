@@ -1,8 +1,8 @@
 Design failures
 ===============
 
-Each entry is a failure met in simulation while the first cut was built, with its cause
-and the fix that was taken. Figures are from schematic runs at the corner named.
+Each entry is a failure met in simulation while the channel was built and then made
+robust, with its cause and the fix that was taken. Figures are from schematic runs at the corner named.
 
 TIA and bias
 ------------
@@ -229,3 +229,50 @@ Whole channel
    * - anode 35 to 84 mV off idle at the first re-arm after power-up (ss_cold, ss_hot)
      - VCAS was charged by 5 uA into 0.5 pF and had not settled 250 ns after VDD
      - VCAS source 15 uA, its diodes widened to keep the same density
+
+Robustness pass
+---------------
+
+These were met while the threshold was made independent of mismatch, the re-arm window
+closed, the device stress check completed and the start state settled.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - OUT crossed OUTREF with no photon after re-arm when restore switches on OUT and OUTREF opened with BUSY (cycle, tt)
+     - the loop lifts the anode from below idle after the reset, so XO was still 0.1 V above its idle level for 1.5 ns after BUSY fell, and the switches took that as the zero
+     - switches removed again; the threshold rests on the coupling alone, and the FB replica was made three times larger so that the clamp level matches the armed FB better (sigma of FB - FBREP from 3.8 to 2.8 mV)
+   * - late DET after an avalanche in the blind window (an avalanche 6 ns after a photon was timed when BUSY fell, 10 ns late)
+     - DETC was only looked at while the channel was armed
+     - a comparator edge while DETC, EN and BUSY are high sets a requench latch (RT) and a latch that blocks DET (SILENT); the hold-off restarts
+   * - rearm bench: photon pairs too close at ss_hot
+     - a requench cycle outlasted the 27 ns spacing, so the next first photon found the channel busy
+     - pairs 30 ns apart
+   * - level-shifter load VSG 3.48 V at ff_cold
+     - the 8 um LV pull-down saturated the 4 um diode load, so DA fell almost to SA
+     - loads and mirrors three times wider with the same ratios (2.99 V)
+   * - LV pull-down drain SA at 1.76 V in the reset level shifter at tt
+     - the cascode gate VCG (two HV diodes, about 2.0 V) let SA rise to VCG minus one threshold, and edges coupled above that
+     - VCG diodes five times wider (1.46 V peak at tt)
+   * - VQL 0.3 V high for more than 20 ns after each photon, MR not off when EN rose at ff_cold
+     - the regulator's 1 uA pull-up slewed its sink gate at mV/ns, so the sink acted as a diode at a few uA
+     - 10 uA pull-up, mirror at 10 times the stack, smaller kick capacitor
+   * - restore error read while the anode moved at 1 V/ns
+     - the figure was taken where MR's gate crossed half its swing
+     - largest deviation from idle between MR fully off (after it was on) and EN rising
+   * - VQL start value 0.3 V off its settled level at ff_cold
+     - typed-in initial conditions
+     - every channel run first settles 2 us with ARM low and starts from that state
+   * - comparator: resistor-loaded preamp with a PMOS second stage, 0.9 to 1.6 ns at ss_cold
+     - a gain of 2.6 only half steered the second stage, which slewed from a rail
+     - folded cascode kept
+   * - comparator: folding sinks at L 2 um fell into triode at ss_hot
+     - 0.26 V of VDS against 0.32 V of saturation voltage
+     - sinks at L 0.8 um
+   * - comparator: offset sigma 2.35 mV version pushed the channel delay to 1.695 ns at ss_hot
+     - larger mirror and sinks slowed the first stage
+     - 200 uA pair over 50 uA cascodes, sinks 30u/0.8u, mirror 12u/0.4u: sigma 2.94 mV, delay row kept
