@@ -32,7 +32,8 @@ iac2 0 vql2 dc 0 ac 1
 .param start1=0 start2=0 start3=0 start4=0 start5=0 start6=0 start7=0 start8=0 start9=0
 + start10=0 start11=0 start12=0 start13=0 start14=0 start15=0 start16=0 start17=0 start18=0
 + start19=0 start20=0 start21=0 start22=0 start23=0 start24=0 start25=0 start26=0 start27=0
-+ start28=0 start29=0 start30=0 start31=0 start32=0 start33=0 start34=0
++ start28=0 start29=0 start30=0 start31=0 start32=0 start33=0 start34=0 start35=0 start36=0
++ start37=0 start38=0
 .nodeset v(vql)={start1} v(vql2)={start1} v(qg)={start2} v(qg2)={start2} v(vddok)={start3}
 + v(vddok2)={start3} v(xquench.vcg)={start4} v(xquench2.vcg)={start4} v(xquench.vc2)={start5}
 + v(xquench2.vc2)={start5} v(xquench.vc1)={start6} v(xquench2.vc1)={start6}
@@ -54,7 +55,9 @@ iac2 0 vql2 dc 0 ac 1
 + v(xquench.vp1)={start30} v(xquench2.vp1)={start30} v(xquench.vp0)={start31}
 + v(xquench2.vp0)={start31} v(xquench.dp)={start32} v(xquench2.dp)={start32}
 + v(xquench.vp)={start33} v(xquench2.vp)={start33} v(xquench.vddokb)={start34}
-+ v(xquench2.vddokb)={start34}
++ v(xquench2.vddokb)={start34} v(xquench.e1)={start35} v(xquench2.e1)={start35}
++ v(xquench.e8)={start36} v(xquench2.e8)={start36} v(xquench.k8)={start37}
++ v(xquench2.k8)={start37} v(xquench.m1)={start38} v(xquench2.m1)={start38}
 
 .option method=gear reltol=1e-4
 .control
@@ -66,7 +69,7 @@ set startnodes = ( vql qg vddok xquench.vcg xquench.vc2 xquench.vc1 xquench.c1 x
 + xquench.c3 xquench.c4 xquench.p1 xquench.set xquench.p2 xquench.rst xquench.sa xquench.da
 + xquench.y xquench.ea xquench.yb xquench.sb xquench.db xquench.eb xquench.rgl xquench.go
 + xquench.g1 xquench.x1 xquench.s2 xquench.s1 xquench.gq xquench.vp1 xquench.vp0 xquench.dp
-+ xquench.vp xquench.vddokb )
++ xquench.vp xquench.vddokb xquench.e1 xquench.e8 xquench.k8 xquench.m1 )
 foreach node $startnodes
   let index = index + 1
   let value = v($node)[last]

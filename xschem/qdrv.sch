@@ -278,54 +278,99 @@ C {lab_pin.sym} 1420 2110 0 1 {name=lz1s lab=VQL}
 C {lab_pin.sym} 1420 2080 0 1 {name=lz1b lab=VSS}
 T {MQ turn-off skips the nand, outruns MD3} 1490 2070 0 0 0.2 0.2 {}
 T {VQL REGULATOR} 2100 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 0 0 0 {name=MA1 l=2u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 -30 0 1 {name=l53s lab=VDDH}
-C {lab_pin.sym} 2080 0 0 0 {name=l53g lab=S2}
-C {lab_pin.sym} 2120 30 0 1 {name=l53d lab=S2}
-C {lab_pin.sym} 2120 0 0 1 {name=l53b lab=VDDH}
-T {two pmos and one nmos diode set VDDH - VQL near 3.0 V} 2190 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 160 0 0 {name=MA2 l=2u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 130 0 1 {name=l54s lab=S2}
-C {lab_pin.sym} 2080 160 0 0 {name=l54g lab=S1}
-C {lab_pin.sym} 2120 190 0 1 {name=l54d lab=S1}
-C {lab_pin.sym} 2120 160 0 1 {name=l54b lab=S2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 320 0 0 {name=MA3 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 290 0 1 {name=l55d lab=S1}
-C {lab_pin.sym} 2080 320 0 0 {name=l55g lab=S1}
-C {lab_pin.sym} 2120 350 0 1 {name=l55s lab=VQL}
-C {lab_pin.sym} 2120 320 0 1 {name=l55b lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 480 0 0 {name=MA4 l=1u w=100u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 450 0 1 {name=l56d lab=GQ}
-C {lab_pin.sym} 2080 480 0 0 {name=l56g lab=S1}
-C {lab_pin.sym} 2120 510 0 1 {name=l56s lab=VQL}
-C {lab_pin.sym} 2120 480 0 1 {name=l56b lab=VSS}
-T {ten times MA3, so that it carries MA5 at the set point} 2190 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 640 0 0 {name=MA5 l=3u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 610 0 1 {name=l57s lab=VDDH}
-C {lab_pin.sym} 2080 640 0 0 {name=l57g lab=VQL}
-C {lab_pin.sym} 2120 670 0 1 {name=l57d lab=GQ}
-C {lab_pin.sym} 2120 640 0 1 {name=l57b lab=VDDH}
-T {about 10 uA, so that GQ slews at a few mV/ns and MA7 idles near 10 uA} 2190 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 800 0 0 {name=MA6 l=1.8u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 770 0 1 {name=l58d lab=GQ}
-C {lab_pin.sym} 2080 800 0 0 {name=l58g lab=GQ}
-C {lab_pin.sym} 2120 830 0 1 {name=l58s lab=VSS}
-C {lab_pin.sym} 2120 800 0 1 {name=l58b lab=VSS}
-T {clamps the sink gate} 2190 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 960 0 0 {name=MA7 l=0.45u w=120u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 930 0 1 {name=l59d lab=VQL}
-C {lab_pin.sym} 2080 960 0 0 {name=l59g lab=GQ}
-C {lab_pin.sym} 2120 990 0 1 {name=l59s lab=VSS}
-C {lab_pin.sym} 2120 960 0 1 {name=l59b lab=VSS}
-T {sink, x1600 of MA6} 2190 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 1120 0 0 {name=CQ model=cap_cmim w=70e-6 l=100e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2100 1090 0 1 {name=l60a lab=VQL}
-C {lab_pin.sym} 2100 1150 0 1 {name=l60b lab=VSS}
-T {10 pF takes the gate charge of QG and RG} 2140 1110 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 1280 0 0 {name=CK model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2100 1250 0 1 {name=lcka lab=VQL}
-C {lab_pin.sym} 2100 1310 0 1 {name=lckb lab=GQ}
-T {kicks the sink gate when driver charge lands on VQL, since MA5 alone slews GQ at mV/ns} 2140 1270 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2100 0 0 0 {name=RA1 w=0.5e-6 l=153e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2100 -30 0 1 {name=lra1a lab=VDDH}
+C {lab_pin.sym} 2100 30 0 1 {name=lra1b lab=S1}
+T {S1 - VQL is the bandgap, so VDDH - VQL is 2.94 V} 2140 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2100 160 0 0 {name=RA2 w=0.5e-6 l=80e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2100 130 0 1 {name=lra2a lab=S1}
+C {lab_pin.sym} 2100 190 0 1 {name=lra2b lab=VQL}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 320 0 0 {name=MA1 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 290 0 1 {name=lma1s lab=VDDH}
+C {lab_pin.sym} 2080 320 0 0 {name=lma1g lab=S2}
+C {lab_pin.sym} 2120 350 0 1 {name=lma1d lab=S2}
+C {lab_pin.sym} 2120 320 0 1 {name=lma1b lab=VDDH}
+C {sg13g2_pr/npn13G2v.sym} 2100 480 0 0 {name=QA1 model=npn13G2v spiceprefix=X Nx=1 El=2.5}
+C {lab_pin.sym} 2120 450 0 1 {name=lqa1c lab=S2}
+C {lab_pin.sym} 2080 480 0 0 {name=lqa1b lab=S1}
+C {lab_pin.sym} 2120 510 0 1 {name=lqa1e lab=E1}
+C {lab_pin.sym} 2120 480 0 1 {name=lqa1s lab=VSS}
+C {sg13g2_pr/rhigh.sym} 2100 640 0 0 {name=RA4 w=0.5e-6 l=28.8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2100 610 0 1 {name=lra4a lab=E1}
+C {lab_pin.sym} 2100 670 0 1 {name=lra4b lab=VQL}
+T {ratio to RA3 cancels the VBE drift from -40 to 125 C} 2140 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 320 0 0 {name=MA8 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 290 0 1 {name=lma8s lab=VDDH}
+C {lab_pin.sym} 2380 320 0 0 {name=lma8g lab=K8}
+C {lab_pin.sym} 2420 350 0 1 {name=lma8d lab=K8}
+C {lab_pin.sym} 2420 320 0 1 {name=lma8b lab=VDDH}
+C {sg13g2_pr/npn13G2v.sym} 2400 480 0 0 {name=QA2 model=npn13G2v spiceprefix=X Nx=4 El=2.5}
+C {lab_pin.sym} 2420 450 0 1 {name=lqa2c lab=K8}
+C {lab_pin.sym} 2380 480 0 0 {name=lqa2b lab=S1}
+C {lab_pin.sym} 2420 510 0 1 {name=lqa2e lab=E8}
+C {lab_pin.sym} 2420 480 0 1 {name=lqa2s lab=VSS}
+T {QA2 and QA3, eight times QA1} 2490 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2v.sym} 2400 640 0 0 {name=QA3 model=npn13G2v spiceprefix=X Nx=4 El=2.5}
+C {lab_pin.sym} 2420 610 0 1 {name=lqa3c lab=K8}
+C {lab_pin.sym} 2380 640 0 0 {name=lqa3b lab=S1}
+C {lab_pin.sym} 2420 670 0 1 {name=lqa3e lab=E8}
+C {lab_pin.sym} 2420 640 0 1 {name=lqa3s lab=VSS}
+C {sg13g2_pr/rhigh.sym} 2400 800 0 0 {name=RA3 w=0.5e-6 l=9e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2400 770 0 1 {name=lra3a lab=E8}
+C {lab_pin.sym} 2400 830 0 1 {name=lra3b lab=E1}
+T {VBE difference sets about 2 uA in each side} 2440 790 0 0 0.2 0.2 {}
+T {OUTPUT TO THE SINK GATE} 2100 1000 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 1120 0 0 {name=MA2 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 1090 0 1 {name=lma2s lab=VDDH}
+C {lab_pin.sym} 2080 1120 0 0 {name=lma2g lab=S2}
+C {lab_pin.sym} 2120 1150 0 1 {name=lma2d lab=M1}
+C {lab_pin.sym} 2120 1120 0 1 {name=lma2b lab=VDDH}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1280 0 0 {name=MA3 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 1250 0 1 {name=lma3d lab=M1}
+C {lab_pin.sym} 2080 1280 0 0 {name=lma3g lab=M1}
+C {lab_pin.sym} 2120 1310 0 1 {name=lma3s lab=VSS}
+C {lab_pin.sym} 2120 1280 0 1 {name=lma3b lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1440 0 0 {name=MA4 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 1410 0 1 {name=lma4d lab=GQ}
+C {lab_pin.sym} 2080 1440 0 0 {name=lma4g lab=M1}
+C {lab_pin.sym} 2120 1470 0 1 {name=lma4s lab=VSS}
+C {lab_pin.sym} 2120 1440 0 1 {name=lma4b lab=VSS}
+T {takes the QA1 current from GQ} 2190 1430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 1120 0 0 {name=MA5 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 1090 0 1 {name=lma5s lab=VDDH}
+C {lab_pin.sym} 2380 1120 0 0 {name=lma5g lab=K8}
+C {lab_pin.sym} 2420 1150 0 1 {name=lma5d lab=GQ}
+C {lab_pin.sym} 2420 1120 0 1 {name=lma5b lab=VDDH}
+T {gives the QA2 current to GQ} 2490 1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1280 0 0 {name=MA9 l=4u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 1250 0 1 {name=lma9d lab=VQL}
+C {lab_pin.sym} 2380 1280 0 0 {name=lma9g lab=VQL}
+C {lab_pin.sym} 2420 1310 0 1 {name=lma9s lab=GQ}
+C {lab_pin.sym} 2420 1280 0 1 {name=lma9b lab=VSS}
+T {start: with the core off VQL would follow VDDH; off once VQL is regulated} 2490 1270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1600 0 0 {name=MA6 l=1.8u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 1570 0 1 {name=l58d lab=GQ}
+C {lab_pin.sym} 2080 1600 0 0 {name=l58g lab=GQ}
+C {lab_pin.sym} 2120 1630 0 1 {name=l58s lab=VSS}
+C {lab_pin.sym} 2120 1600 0 1 {name=l58b lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1760 0 0 {name=MA7 l=0.45u w=120u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 1730 0 1 {name=l59d lab=VQL}
+C {lab_pin.sym} 2080 1760 0 0 {name=l59g lab=GQ}
+C {lab_pin.sym} 2120 1790 0 1 {name=l59s lab=VSS}
+C {lab_pin.sym} 2120 1760 0 1 {name=l59b lab=VSS}
+T {sink, x1600 of MA6} 2190 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2400 1600 0 0 {name=RA5 w=1e-6 l=60e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2400 1570 0 1 {name=lra5a lab=VDDH}
+C {lab_pin.sym} 2400 1630 0 1 {name=lra5b lab=VQL}
+T {about 30 uA of idle sink current, so that VQL also recovers upward} 2440 1590 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 1920 0 0 {name=CQ model=cap_cmim w=70e-6 l=100e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2100 1890 0 1 {name=l60a lab=VQL}
+C {lab_pin.sym} 2100 1950 0 1 {name=l60b lab=VSS}
+T {10 pF takes the gate charge of QG and RG} 2140 1910 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 2080 0 0 {name=CK model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2100 2050 0 1 {name=lcka lab=VQL}
+C {lab_pin.sym} 2100 2110 0 1 {name=lckb lab=GQ}
+T {kicks the sink gate when driver charge lands on VQL, ahead of the slow core} 2140 2070 0 0 0.2 0.2 {}
 T {VDD PRESENCE} 2800 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 0 0 0 {name=MB1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 -30 0 1 {name=l61d lab=VP1}
