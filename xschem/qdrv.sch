@@ -278,7 +278,7 @@ C {lab_pin.sym} 1420 2110 0 1 {name=lz1s lab=VQL}
 C {lab_pin.sym} 1420 2080 0 1 {name=lz1b lab=VSS}
 T {MQ turn-off skips the nand, outruns MD3} 1490 2070 0 0 0.2 0.2 {}
 T {VQL REGULATOR} 2100 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/rhigh.sym} 2100 0 0 0 {name=RA1 w=0.5e-6 l=153e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2100 0 0 0 {name=RA1 w=0.5e-6 l=137e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 -30 0 1 {name=lra1a lab=VDDH}
 C {lab_pin.sym} 2100 30 0 1 {name=lra1b lab=S1}
 T {S1 - VQL is the bandgap, so VDDH - VQL is 2.94 V} 2140 -10 0 0 0.2 0.2 {}
@@ -295,7 +295,7 @@ C {lab_pin.sym} 2120 450 0 1 {name=lqa1c lab=S2}
 C {lab_pin.sym} 2080 480 0 0 {name=lqa1b lab=S1}
 C {lab_pin.sym} 2120 510 0 1 {name=lqa1e lab=E1}
 C {lab_pin.sym} 2120 480 0 1 {name=lqa1s lab=VSS}
-C {sg13g2_pr/rhigh.sym} 2100 640 0 0 {name=RA4 w=0.5e-6 l=28.8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2100 640 0 0 {name=RA4 w=0.5e-6 l=32.3e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 610 0 1 {name=lra4a lab=E1}
 C {lab_pin.sym} 2100 670 0 1 {name=lra4b lab=VQL}
 T {ratio to RA3 cancels the VBE drift from -40 to 125 C} 2140 630 0 0 0.2 0.2 {}
@@ -330,13 +330,13 @@ C {lab_pin.sym} 2120 1250 0 1 {name=lma3d lab=M1}
 C {lab_pin.sym} 2080 1280 0 0 {name=lma3g lab=M1}
 C {lab_pin.sym} 2120 1310 0 1 {name=lma3s lab=VSS}
 C {lab_pin.sym} 2120 1280 0 1 {name=lma3b lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1440 0 0 {name=MA4 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1440 0 0 {name=MA4 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 1410 0 1 {name=lma4d lab=GQ}
 C {lab_pin.sym} 2080 1440 0 0 {name=lma4g lab=M1}
 C {lab_pin.sym} 2120 1470 0 1 {name=lma4s lab=VSS}
 C {lab_pin.sym} 2120 1440 0 1 {name=lma4b lab=VSS}
 T {takes the QA1 current from GQ} 2190 1430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 1120 0 0 {name=MA5 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 1120 0 0 {name=MA5 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 1090 0 1 {name=lma5s lab=VDDH}
 C {lab_pin.sym} 2380 1120 0 0 {name=lma5g lab=K8}
 C {lab_pin.sym} 2420 1150 0 1 {name=lma5d lab=GQ}
@@ -348,7 +348,7 @@ C {lab_pin.sym} 2380 1280 0 0 {name=lma9g lab=VQL}
 C {lab_pin.sym} 2420 1310 0 1 {name=lma9s lab=GQ}
 C {lab_pin.sym} 2420 1280 0 1 {name=lma9b lab=VSS}
 T {start: with the core off VQL would follow VDDH; off once VQL is regulated} 2490 1270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1600 0 0 {name=MA6 l=1.8u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1600 0 0 {name=MA6 l=5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 1570 0 1 {name=l58d lab=GQ}
 C {lab_pin.sym} 2080 1600 0 0 {name=l58g lab=GQ}
 C {lab_pin.sym} 2120 1630 0 1 {name=l58s lab=VSS}
