@@ -359,7 +359,7 @@ C {lab_pin.sym} 2080 1760 0 0 {name=l59g lab=GQ}
 C {lab_pin.sym} 2120 1790 0 1 {name=l59s lab=VSS}
 C {lab_pin.sym} 2120 1760 0 1 {name=l59b lab=VSS}
 T {sink, x1600 of MA6} 2190 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 2400 1600 0 0 {name=RA5 w=1e-6 l=60e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2400 1600 0 0 {name=RA5 w=1e-6 l=20e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 1570 0 1 {name=lra5a lab=VDDH}
 C {lab_pin.sym} 2400 1630 0 1 {name=lra5b lab=VQL}
 T {about 30 uA of idle sink current, so that VQL also recovers upward} 2440 1590 0 0 0.2 0.2 {}
