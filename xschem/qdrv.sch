@@ -353,7 +353,7 @@ C {lab_pin.sym} 2120 1570 0 1 {name=l58d lab=GQ}
 C {lab_pin.sym} 2080 1600 0 0 {name=l58g lab=GQ}
 C {lab_pin.sym} 2120 1630 0 1 {name=l58s lab=VSS}
 C {lab_pin.sym} 2120 1600 0 1 {name=l58b lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1760 0 0 {name=MA7 l=0.45u w=120u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1760 0 0 {name=MA7 l=0.45u w=360u ng=36 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 1730 0 1 {name=l59d lab=VQL}
 C {lab_pin.sym} 2080 1760 0 0 {name=l59g lab=GQ}
 C {lab_pin.sym} 2120 1790 0 1 {name=l59s lab=VSS}
@@ -367,7 +367,7 @@ C {sg13g2_pr/cap_cmim.sym} 2100 1920 0 0 {name=CQ model=cap_cmim w=70e-6 l=100e-
 C {lab_pin.sym} 2100 1890 0 1 {name=l60a lab=VQL}
 C {lab_pin.sym} 2100 1950 0 1 {name=l60b lab=VSS}
 T {10 pF takes the gate charge of QG and RG} 2140 1910 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 2080 0 0 {name=CK model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2100 2080 0 0 {name=CK model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 2050 0 1 {name=lcka lab=VQL}
 C {lab_pin.sym} 2100 2110 0 1 {name=lckb lab=GQ}
 T {kicks the sink gate when driver charge lands on VQL, ahead of the slow core} 2140 2070 0 0 0.2 0.2 {}
