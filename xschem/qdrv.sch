@@ -290,11 +290,12 @@ C {lab_pin.sym} 2120 290 0 1 {name=lma1s lab=VDDH}
 C {lab_pin.sym} 2080 320 0 0 {name=lma1g lab=S2}
 C {lab_pin.sym} 2120 350 0 1 {name=lma1d lab=S2}
 C {lab_pin.sym} 2120 320 0 1 {name=lma1b lab=VDDH}
-C {sg13g2_pr/npn13G2v.sym} 2100 480 0 0 {name=QA1 model=npn13G2v spiceprefix=X Nx=1 El=2.5}
-C {lab_pin.sym} 2120 450 0 1 {name=lqa1c lab=S2}
-C {lab_pin.sym} 2080 480 0 0 {name=lqa1b lab=S1}
-C {lab_pin.sym} 2120 510 0 1 {name=lqa1e lab=E1}
-C {lab_pin.sym} 2120 480 0 1 {name=lqa1s lab=VSS}
+C {sg13g2_pr/npn13G2v_5t.sym} 2100 480 0 0 {name=QA1 model=npn13G2v_5t spiceprefix=X Nx=1 El=2.5}
+C {lab_pin.sym} 2120 430 0 1 {name=lqa1c lab=S2}
+C {lab_pin.sym} 2060 480 0 0 {name=lqa1b lab=S1}
+C {lab_pin.sym} 2120 530 0 1 {name=lqa1e lab=E1}
+C {lab_pin.sym} 2150 530 0 1 {name=lqa1s lab=VSS}
+C {lab_pin.sym} 2170 480 0 1 {name=lqa1t lab=VSS}
 C {sg13g2_pr/rhigh.sym} 2100 640 0 0 {name=RA4 w=0.5e-6 l=32.3e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 610 0 1 {name=lra4a lab=E1}
 C {lab_pin.sym} 2100 670 0 1 {name=lra4b lab=VQL}
@@ -304,17 +305,19 @@ C {lab_pin.sym} 2420 290 0 1 {name=lma8s lab=VDDH}
 C {lab_pin.sym} 2380 320 0 0 {name=lma8g lab=K8}
 C {lab_pin.sym} 2420 350 0 1 {name=lma8d lab=K8}
 C {lab_pin.sym} 2420 320 0 1 {name=lma8b lab=VDDH}
-C {sg13g2_pr/npn13G2v.sym} 2400 480 0 0 {name=QA2 model=npn13G2v spiceprefix=X Nx=4 El=2.5}
-C {lab_pin.sym} 2420 450 0 1 {name=lqa2c lab=K8}
-C {lab_pin.sym} 2380 480 0 0 {name=lqa2b lab=S1}
-C {lab_pin.sym} 2420 510 0 1 {name=lqa2e lab=E8}
-C {lab_pin.sym} 2420 480 0 1 {name=lqa2s lab=VSS}
-T {QA2 and QA3, eight times QA1} 2490 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2v.sym} 2400 640 0 0 {name=QA3 model=npn13G2v spiceprefix=X Nx=4 El=2.5}
-C {lab_pin.sym} 2420 610 0 1 {name=lqa3c lab=K8}
-C {lab_pin.sym} 2380 640 0 0 {name=lqa3b lab=S1}
-C {lab_pin.sym} 2420 670 0 1 {name=lqa3e lab=E8}
-C {lab_pin.sym} 2420 640 0 1 {name=lqa3s lab=VSS}
+C {sg13g2_pr/npn13G2v_5t.sym} 2400 480 0 0 {name=QA2 model=npn13G2v_5t spiceprefix=X Nx=4 El=2.5}
+C {lab_pin.sym} 2420 430 0 1 {name=lqa2c lab=K8}
+C {lab_pin.sym} 2360 480 0 0 {name=lqa2b lab=S1}
+C {lab_pin.sym} 2420 530 0 1 {name=lqa2e lab=E8}
+C {lab_pin.sym} 2450 530 0 1 {name=lqa2s lab=VSS}
+C {lab_pin.sym} 2470 480 0 1 {name=lqa2t lab=VSS}
+T {QA2 and QA3, eight times QA1. Thermal nodes on VSS, because the floating self-heating node fails the operating point at ss_hot, and 2 uA heats nothing} 2490 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2v_5t.sym} 2400 640 0 0 {name=QA3 model=npn13G2v_5t spiceprefix=X Nx=4 El=2.5}
+C {lab_pin.sym} 2420 590 0 1 {name=lqa3c lab=K8}
+C {lab_pin.sym} 2360 640 0 0 {name=lqa3b lab=S1}
+C {lab_pin.sym} 2420 690 0 1 {name=lqa3e lab=E8}
+C {lab_pin.sym} 2450 690 0 1 {name=lqa3s lab=VSS}
+C {lab_pin.sym} 2470 640 0 1 {name=lqa3t lab=VSS}
 C {sg13g2_pr/rhigh.sym} 2400 800 0 0 {name=RA3 w=0.5e-6 l=9e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 770 0 1 {name=lra3a lab=E8}
 C {lab_pin.sym} 2400 830 0 1 {name=lra3b lab=E1}
