@@ -65,12 +65,14 @@ namespace eval channel {
         xchan.xquench.xmq            xchan.qg                 anode                    vddh
         xchan.xquench.xmz1           xchan.xquench.yb         xchan.xquench.x1         xchan.vql
         xchan.xquench.xma1           xchan.xquench.s2         xchan.xquench.s2         vddh
-        xchan.xquench.xma2           xchan.xquench.s1         xchan.xquench.s1         xchan.xquench.s2
-        xchan.xquench.xma3           xchan.xquench.s1         xchan.xquench.s1         xchan.vql
-        xchan.xquench.xma4           xchan.xquench.s1         xchan.xquench.gq         xchan.vql
-        xchan.xquench.xma5           xchan.vql                xchan.xquench.gq         vddh
+        xchan.xquench.xma2           xchan.xquench.s2         xchan.xquench.m1         vddh
+        xchan.xquench.xma3           xchan.xquench.m1         xchan.xquench.m1         0
+        xchan.xquench.xma4           xchan.xquench.m1         xchan.xquench.gq         0
+        xchan.xquench.xma5           xchan.xquench.k8         xchan.xquench.gq         vddh
         xchan.xquench.xma6           xchan.xquench.gq         xchan.xquench.gq         0
         xchan.xquench.xma7           xchan.xquench.gq         xchan.vql                0
+        xchan.xquench.xma8           xchan.xquench.k8         xchan.xquench.k8         vddh
+        xchan.xquench.xma9           xchan.vql                xchan.vql                xchan.xquench.gq
         xchan.xquench.xmb2           xchan.xquench.vcg        xchan.xquench.dp         xchan.xquench.vp0
         xchan.xquench.xmb3           xchan.xquench.dp         xchan.xquench.dp         vddh
         xchan.xquench.xmb4           xchan.xquench.s2         xchan.xquench.dp         vddh
