@@ -11,10 +11,10 @@ pickup rate: eight photons 20 ns apart
 .option method=gear reltol=1e-4
 
 varmsrc armsrc 0 pwl(0 0 3n 0 3.1n {vdd*armed})
-vtrig trig 0 pwl(0 0 21n 0 21.01n 1 21.06n 1 21.07n 0 41n 0 41.01n 1 41.06n 1 41.07n 0 61n 0 61.01n 1 61.06n 1 61.07n 0 81n 0 81.01n 1 81.06n 1 81.07n 0 101n 0 101.01n 1 101.06n 1 101.07n 0 121n 0 121.01n 1 121.06n 1 121.07n 0 141n 0 141.01n 1 141.06n 1 141.07n 0 161n 0 161.01n 1 161.06n 1 161.07n 0)
+vtrig trig 0 pwl(0 0 31n 0 31.01n 1 31.06n 1 31.07n 0 51n 0 51.01n 1 51.06n 1 51.07n 0 71n 0 71.01n 1 71.06n 1 71.07n 0 91n 0 91.01n 1 91.06n 1 91.07n 0 111n 0 111.01n 1 111.06n 1 111.07n 0 131n 0 131.01n 1 131.06n 1 131.07n 0 151n 0 151.01n 1 151.06n 1 151.07n 0 171n 0 171.01n 1 171.06n 1 171.07n 0)
 xspad anode trig imon spad ipk=1m
 
-.tran 10p 180n 0 10p
+.tran 10p 190n 0 10p
 .control
 run
 set wr_singlescale

@@ -7,9 +7,9 @@ set data [measure::read [file join $directory rate.dat]]
 # events as in rate.sp
 set events {{3e-9 armhigh}}
 for {set photon 0} {$photon < 8} {incr photon} {
-    lappend events [list [expr {(21 + 20 * $photon) * 1e-9}] photon]
+    lappend events [list [expr {(31 + 20 * $photon) * 1e-9}] photon]
 }
-set result [channel::check $data $events {10e-9 20e-9}]
+set result [channel::check $data $events {20e-9 30e-9}]
 
 # a restore is missed when a photon's cycle does not end armed and within 20 mV of idle
 set missed [expr {8 - [llength [dict get $result dead_times]]}]

@@ -7,6 +7,13 @@ stability and start-up at the worst corner, sequences, CPU time) and reported on
 they could show. A second reading of the corrected plan added cases S1 to S4. No case
 was simulated at review time; the last column gives the run that covers each case now.
 
+The first cut as built was then reviewed in the same way, with its main cases rerun from
+the benches (C1 to C9). The two architecture changes that followed, the AC-coupled
+threshold path and the requench in the blind re-arm window, were each reviewed by a
+reviewer who had only the specification and the changed design and who simulated the
+cases (T1 to T9 for the threshold path, U1 onwards for both changes together). States
+name the run that covers each case; figures are from the schematic.
+
 Findings of the first review
 ----------------------------
 
