@@ -162,3 +162,161 @@ Cases of the second reading
        network as load.
      - rows vrst_phase_margin and vrst_phase_margin_loaded (vrst bench, every corner),
        vrst_recovery and vrst_level. State: met (at least 54 deg).
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, state
+   * - C1
+     - Threshold offset under mismatch: the trip current at a 100 mV threshold ran from 24 to
+       89 uA over 20 samples at tt (nominal 50 uA), because the threshold was the difference
+       of two 0.7 V drops (M6 into R_OUT from VTHP, a bias replica M6R into R_OUTr from VTHN).
+     - serious
+     - XO, the drain of M6, reaches the comparator input OUT through 1 pF, and OUT and OUTREF
+       are biased from VTHP and VTHN through 0.5 MOhm. A pedestal source takes two thirds of
+       M6's idle current so that R_OUT runs to VDD. Mirror, pedestal and resistor mismatch
+       move only XO's DC level. The comparator was resized for offset (sigma 2.9 mV). The
+       clamp level FBREP was made three times larger, because after a long ARM-low period
+       XO's step from the clamp level to the armed level is what the threshold meets.
+     - rows trip_error_samples (rin, 20 samples), function_vth50_samples, delay_ss_hot_samples,
+       jitter_ss_hot_samples, threshold_samples (cycle, threshold met by each photon).
+       State: see the results table of the README.
+   * - C2
+     - Delay margin: 1.439 ns at ss_hot against 1.5 ns with no wire load inside the TIA.
+     - serious
+     - Estimated wire loads on XS, FB, X1, XK, XO, OUT and OUTREF (spice/tia.spice,
+       tia_wires), also in the loop and rin benches. The comparator was made faster at
+       ss_cold but not at ss_hot.
+     - row delay_margin (step, 1.35 ns at every corner). State: missed, see signoff/pending.
+   * - C3
+     - Restore error read while the anode still moved; the anode sat 83 to 103 mV below idle
+       until EN rose.
+     - serious
+     - The figure is the largest deviation from idle between MR fully off (RG - RM below
+       0.4 V, after MR was on) and EN rising, with known-answer tests. MR's turn-off charge was
+       reduced by timing the dummy's edge against MR's (reset driver).
+     - row restore_error (cycle, 20 samples). State: see the results table.
+   * - C4
+     - HV gate stress at ff, 125 C, 1.32/3.63 V (MR at 3.38 V), and a stress check that left
+       out most HV devices.
+     - serious
+     - One table of every HV device (gate against source and drain, 3.3 V) and of the LV
+       devices that meet a VDDH-domain net or OUT (every pair of terminals, 1.65 V), from which
+       the decks' saved vectors are written. Level-shifter loads three times wider, cascode
+       gate lowered, VQL from a bandgap-referenced regulator, MR's gate charge to VSS.
+     - every channel bench counts violations as errors; the crossing run (doc/crossings.rst).
+       State: see the results table and the crossing table.
+   * - C5
+     - Blind re-arm window: an avalanche 4.5 ns before BUSY fell was timed at BUSY's fall.
+     - serious
+     - A comparator edge while DETC, EN and BUSY are high sets a requench latch that restarts
+       the hold-off and blocks DET, so such an avalanche is quenched with no DET edge.
+     - row rearm_window (rearm bench, every corner); the DET window of every channel check is
+       1.5 ns. State: see the results table.
+   * - C6
+     - Benches started from typed-in initial conditions; VQL wandered through the run, and no
+       row showed the VQL regulator's stability.
+     - minor
+     - Every channel run settles 2 us with ARM low and starts from that state; cycle prints
+       VQL's drift over its idle window; a VQL loop bench.
+     - row vql_phase_margin (every corner); cycle vql_drift_mv. State: see the results table.
+   * - C7
+     - Leaf schematics were grids of unconnected devices.
+     - minor
+     - tia_core and tia_amp drawn as circuits (devices in topology order, wired, ports as
+       pins); their netlists were compared device for device before and after.
+     - xschem netlists. State: tia_core and tia_amp done; rnet listed in signoff/pending.
+   * - C8
+     - Nothing showed that the kit's rppd makes 4kT/R in .noise.
+     - minor
+     - A test deck with an rppd of R_OUT's size.
+     - tests/cases/rppd_noise.sp in make test: 8.037 nV/rtHz against 8.037 for 4kTR at 25 C.
+   * - C9
+     - Threshold pins shared by a column carried each channel's signal current.
+     - minor (later work)
+     - The pins now see only 0.5 MOhm of poly to a comparator input and carry no signal
+       current; the column itself is later work.
+     - the column's crosstalk row, not built.
+
+Review of the AC-coupled threshold path
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, state
+   * - T1
+     - The channel benches did not run: XK and X1 had become TIA ports and the decks and the
+       stress table still named the inner nets.
+     - serious
+     - Net names in the stress table follow the ports.
+     - every channel bench. State: fixed.
+   * - T2
+     - The threshold rises with the photon rate: charge flows through RA while XO is pulled
+       down by each photon, mostly during the clamp, when FB is tied to FBREP and FBREP is
+       lifted by 64 mV. At tt and 50 Mcps the threshold climbs from 93 to 152 mV over 64
+       photons (161 mV steady, time constant 0.66 us); about +12 mV at 10 Mcps.
+     - serious
+     - Restore switches on OUT and OUTREF during BUSY were tried and removed, because XO still
+       moves by about 0.1 V for 1.5 ns after BUSY falls. Not fixed.
+     - rate prints the threshold met by each of its eight photons (threshold_at_photon_mv).
+       State: open, listed in signoff/pending.
+   * - T3
+     - The threshold steps at every re-arm by the FB - FBREP mismatch times dXO/dFB (about 6):
+       sigma about 22 mV, decaying with the 0.5 us coupling.
+     - serious
+     - FB replica three times larger (FB - FBREP sigma from 3.8 to 2.8 mV). The step matters
+       after a long ARM-low period, when the clamp level has become the baseline.
+     - rows threshold_samples and function_vth50_samples (cycle starts after 2 us of ARM low).
+       State: function_vth50_samples met over 20 samples (thresholds met by the photons 37 to
+       80 mV at a 50 mV setting); threshold_samples, see signoff/pending.
+   * - T4
+     - After power-up OUT settles to VTHP with about 1 us, so a 100 uA photon is missed for
+       1.5 to 2.5 us at ss_cold.
+     - minor
+     - None. The datasheet states the ready time.
+     - startup arms 0.15 us after VDD with a 1 mA photon. State: open (stated).
+   * - T5
+     - XO headroom at a 400 mV threshold: the front-end trip error is 28 to 76 mV at ss_hot,
+       ss_cold and ff, 125 C, 1.08 V.
+     - minor
+     - None yet.
+     - cmp_sweep prints frontend_trip_error_mv_4. State: open.
+   * - T6
+     - The pedestal source is at the edge of saturation at ss_hot and at ff, 125 C, 1.08 V.
+     - minor
+     - None yet; its effect is in the trip-error figures.
+     - rin over the corners. State: open.
+   * - T7
+     - VDD ripple reached OUT through XO but not OUTREF, which was held to VSS (0.53 to 0.65
+       of the ripple at tt).
+     - minor
+     - CR runs to VDD, so OUT and OUTREF see the same coupling.
+     - not measured after the fix.
+   * - T8
+     - OUT goes below VSS in an avalanche (-0.47 V at tt), and the stress check held it
+       against VDD.
+     - minor
+     - OUT and OUTREF are held between the terminals of the comparator's input pair (peak
+       about 1 V) instead of against the rails.
+     - every channel bench. State: fixed.
+   * - T9
+     - The trip-error benches take OUT's idle level as exactly VTHP and leave out the dynamic
+       terms of T2 and T3.
+     - minor
+     - cycle and rate print the threshold met by each photon, and a row holds it over 20
+       samples.
+     - row threshold_samples. State: see signoff/pending.
