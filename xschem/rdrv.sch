@@ -143,12 +143,13 @@ C {lab_pin.sym} 680 160 0 0 {name=l21g lab=VCG}
 C {lab_pin.sym} 720 190 0 1 {name=l21s lab=SA}
 C {lab_pin.sym} 720 160 0 1 {name=l21b lab=VSS}
 T {wide, fast pull at 1.08 V} 790 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 320 0 0 {name=MD1 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 320 0 0 {name=MD1 l=0.5u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 290 0 1 {name=l22s lab=VDDH}
 C {lab_pin.sym} 680 320 0 0 {name=l22g lab=DA}
 C {lab_pin.sym} 720 350 0 1 {name=l22d lab=DA}
 C {lab_pin.sym} 720 320 0 1 {name=l22b lab=VDDH}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 480 0 0 {name=MM1 l=0.5u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {wide, so that VSG stays near 3.0 V when ML1 saturates the cascode at ff_cold} 790 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 480 0 0 {name=MM1 l=0.5u w=48u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 450 0 1 {name=l23s lab=VDDH}
 C {lab_pin.sym} 680 480 0 0 {name=l23g lab=DA}
 C {lab_pin.sym} 720 510 0 1 {name=l23d lab=Y}
@@ -175,12 +176,12 @@ C {lab_pin.sym} 720 1090 0 1 {name=l27d lab=DB}
 C {lab_pin.sym} 680 1120 0 0 {name=l27g lab=VCG}
 C {lab_pin.sym} 720 1150 0 1 {name=l27s lab=SB}
 C {lab_pin.sym} 720 1120 0 1 {name=l27b lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 1280 0 0 {name=MD2 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 1280 0 0 {name=MD2 l=0.5u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 1250 0 1 {name=l28s lab=VDDH}
 C {lab_pin.sym} 680 1280 0 0 {name=l28g lab=DB}
 C {lab_pin.sym} 720 1310 0 1 {name=l28d lab=DB}
 C {lab_pin.sym} 720 1280 0 1 {name=l28b lab=VDDH}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 1440 0 0 {name=MM2 l=0.5u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 1440 0 0 {name=MM2 l=0.5u w=48u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 1410 0 1 {name=l29s lab=VDDH}
 C {lab_pin.sym} 680 1440 0 0 {name=l29g lab=DB}
 C {lab_pin.sym} 720 1470 0 1 {name=l29d lab=YB}
@@ -291,12 +292,12 @@ C {lab_pin.sym} 1420 2210 0 1 {name=lmy2d lab=X3}
 C {lab_pin.sym} 1380 2240 0 0 {name=lmy2g lab=GO}
 C {lab_pin.sym} 1420 2270 0 1 {name=lmy2s lab=VQL}
 C {lab_pin.sym} 1420 2240 0 1 {name=lmy2b lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 2400 0 0 {name=MZ3 l=0.6u w=12u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 2400 0 0 {name=MZ3 l=0.6u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 2370 0 1 {name=lmz3d lab=X3}
 C {lab_pin.sym} 1380 2400 0 0 {name=lmz3g lab=YB}
 C {lab_pin.sym} 1420 2430 0 1 {name=lmz3s lab=VQL}
 C {lab_pin.sym} 1420 2400 0 1 {name=lmz3b lab=VSS}
-T {sized against MZ2, RGB leads RG by 0.1 to 0.25 ns} 1490 2390 0 0 0.2 0.2 {}
+T {sized so that RGB crosses RG mid-swing. At 12 um the dummy takes its charge while MR still ties the anode to VRST, at 4 um the anode dips 0.25 V before the dummy answers} 1490 2390 0 0 0.2 0.2 {}
 T {STATIC PATH} 700 3200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 3320 0 0 {name=MT1 l=25u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 3290 0 1 {name=lmt1d lab=SA}
