@@ -43,7 +43,7 @@ xn out in vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 + v(xq.y) v(xq.yb) v(xq.go) v(xq.g1) v(xq.x1) v(xq.rgl) v(xq.vp) v(xq.vddokb) v(xq.dp) v(xq.vp0)
 + v(xq.vcg) v(xq.da) v(xq.db) v(xq.sa) v(xq.sb)
 + v(xr.y) v(xr.yb) v(xr.go) v(xr.g1) v(xr.x1) v(xr.x2) v(xr.x3)
-+ v(xr.vcg) v(xr.da) v(xr.db) v(xr.sa) v(xr.sb) v(xn.rm) v(xr.sp) v(xr.sd) v(xr.so)
++ v(xr.vcg) v(xr.da) v(xr.db) v(xr.sa) v(xr.sb) v(xn.rm) v(xr.sp) v(xr.sd) v(xr.so) v(xr.rgs)
 
 .control
 run
@@ -131,6 +131,8 @@ let switches = 0.5*(switches + v(anode) - v(qg) + abs(switches - (v(anode) - v(q
 let switches = 0.5*(switches + v(rg) - v(xn.rm) + abs(switches - (v(rg) - v(xn.rm))))
 let switches = 0.5*(switches + abs(v(rgb) - v(anode)) + abs(switches - abs(v(rgb) - v(anode))))
 let switches = 0.5*(switches + abs(v(rgb) - v(xr.sp)) + abs(switches - abs(v(rgb) - v(xr.sp))))
+let switches = 0.5*(switches + abs(v(xr.x1) - v(rg)) + abs(switches - abs(v(xr.x1) - v(rg))))
+let switches = 0.5*(switches + abs(v(xr.rgs) - v(xr.sp)) + abs(switches - abs(v(xr.rgs) - v(xr.sp))))
 let logic_max_v = vecmax(stress)
 let cascode_max_v = vecmax(cascode)
 let switch_max_v = vecmax(switches)
@@ -179,6 +181,9 @@ let reset_load_vsg = vecmax(v(vddh) - v(xr.da))
 let reset_load_vsg_b = vecmax(v(vddh) - v(xr.db))
 let sa_max = vecmax(v(xq.sa))
 let reset_sa_max = vecmax(v(xr.sa))
-print load_vsg load_vsg_b reset_load_vsg reset_load_vsg_b sa_max reset_sa_max
+let rg_overshoot_mv = vecmax(v(rg) - v(vddh))*1e3
+let rgs_overshoot_mv = vecmax(v(xr.rgs) - v(vddh))*1e3
+let mr_vgs_max_v = vecmax(v(rg) - v(xn.rm))
+print load_vsg load_vsg_b reset_load_vsg reset_load_vsg_b sa_max reset_sa_max rg_overshoot_mv rgs_overshoot_mv mr_vgs_max_v
 .endc
 .end
