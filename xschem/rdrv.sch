@@ -4,12 +4,12 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3190 0 0 0 {name=MU8 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3190 0 0 0 {name=MU8 l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3210 -30 0 1 {name=l901 lab=SP}
 C {lab_pin.sym} 3170 0 0 0 {name=l902 lab=VDDH}
 C {lab_pin.sym} 3210 30 0 1 {name=l903 lab=VQL}
 C {lab_pin.sym} 3210 0 0 1 {name=l904 lab=VSS}
-T {keeps SP at VQL while MR is off, so MU1 never sees all of VDDH gate to drain. Strong enough to follow VQL steps at 125 C, where MU2 leaks} 3280 -10 0 0 0.2 0.2 {}
+T {keeps SP at VQL while MR is off, so MU1 never sees all of VDDH gate to drain. A stronger pull makes MRS fall early, ahead of the RG tail at ff} 3280 -10 0 0 0.2 0.2 {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=RON}
 C {ipin.sym} -400 40 0 0 {name=p2 lab=QG}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=VQL}
@@ -301,9 +301,15 @@ T {sized so that RGB crosses RG mid-swing. At 12 um the dummy takes its charge w
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 2560 0 0 {name=MW1 l=0.5u w=48u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 2530 0 1 {name=lmw1s lab=RG}
 C {lab_pin.sym} 1380 2560 0 0 {name=lmw1g lab=X1}
-C {lab_pin.sym} 1420 2590 0 1 {name=lmw1d lab=VQL}
+C {lab_pin.sym} 1420 2590 0 1 {name=lmw1d lab=NW}
 C {lab_pin.sym} 1420 2560 0 1 {name=lmw1b lab=VDDH}
-T {starts the RG fall from X1, one stage before X2 rises, so that the X2 edge cannot kick RG above VDDH through MX5 and MX6. Stops near VQL + 0.7 V, MX6 takes RG the rest of the way} 1490 2550 0 0 0.2 0.2 {}
+T {starts the RG fall from X1, one stage before X2 rises, so that the X2 edge cannot kick RG above VDDH through MX5 and MX6} 1490 2550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 2720 0 0 {name=MW2 l=0.5u w=48u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 2690 0 1 {name=lmw2s lab=NW}
+C {lab_pin.sym} 1380 2720 0 0 {name=lmw2g lab=VQL}
+C {lab_pin.sym} 1420 2750 0 1 {name=lmw2d lab=VSS}
+C {lab_pin.sym} 1420 2720 0 1 {name=lmw2b lab=NW}
+T {cascode to VSS, stops near VQL + 0.7 V. Most of MR's gate charge goes to VSS instead of VQL, so that VQL is back below VRST + 0.4 V before EN rises at ff. MX6 takes RG the rest of the way} 1490 2710 0 0 0.2 0.2 {}
 T {STATIC PATH} 700 3200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 3320 0 0 {name=MT1 l=25u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 3290 0 1 {name=lmt1d lab=SA}
