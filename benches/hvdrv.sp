@@ -43,7 +43,7 @@ xn out in vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 + v(xq.y) v(xq.yb) v(xq.go) v(xq.g1) v(xq.x1) v(xq.rgl) v(xq.vp) v(xq.vddokb) v(xq.dp) v(xq.vp0)
 + v(xq.vcg) v(xq.da) v(xq.db) v(xq.sa) v(xq.sb)
 + v(xr.y) v(xr.yb) v(xr.go) v(xr.g1) v(xr.x1) v(xr.x2) v(xr.x3)
-+ v(xr.vcg) v(xr.da) v(xr.db) v(xr.sa) v(xr.sb) v(xn.rm) v(xr.sp) v(xr.sd) v(xr.so) v(xr.rgs)
++ v(xr.vcg) v(xr.da) v(xr.db) v(xr.sa) v(xr.sb) v(xn.rm) v(xr.sp) v(xr.sd) v(xr.so) v(xr.rgs) v(xr.nw)
 
 .control
 run
@@ -133,6 +133,8 @@ let switches = 0.5*(switches + abs(v(rgb) - v(anode)) + abs(switches - abs(v(rgb
 let switches = 0.5*(switches + abs(v(rgb) - v(xr.sp)) + abs(switches - abs(v(rgb) - v(xr.sp))))
 let switches = 0.5*(switches + abs(v(xr.x1) - v(rg)) + abs(switches - abs(v(xr.x1) - v(rg))))
 let switches = 0.5*(switches + abs(v(xr.rgs) - v(xr.sp)) + abs(switches - abs(v(xr.rgs) - v(xr.sp))))
+let switches = 0.5*(switches + abs(v(xr.x1) - v(xr.nw)) + abs(switches - abs(v(xr.x1) - v(xr.nw))))
+let switches = 0.5*(switches + abs(v(vql) - v(xr.nw)) + abs(switches - abs(v(vql) - v(xr.nw))))
 let logic_max_v = vecmax(stress)
 let cascode_max_v = vecmax(cascode)
 let switch_max_v = vecmax(switches)
