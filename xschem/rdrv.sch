@@ -297,7 +297,7 @@ C {lab_pin.sym} 1420 2370 0 1 {name=lmz3d lab=X3}
 C {lab_pin.sym} 1380 2400 0 0 {name=lmz3g lab=YB}
 C {lab_pin.sym} 1420 2430 0 1 {name=lmz3s lab=VQL}
 C {lab_pin.sym} 1420 2400 0 1 {name=lmz3b lab=VSS}
-T {sized so that RGB crosses RG mid-swing. At 12 um the dummy takes its charge while MR still ties the anode to VRST, at 4 um the anode dips 0.25 V before the dummy answers} 1490 2390 0 0 0.2 0.2 {}
+T {sized so that RGB crosses RG mid-swing and the dummy takes its charge as MR releases it} 1490 2390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 2560 0 0 {name=MW1 l=0.5u w=48u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 2530 0 1 {name=lmw1s lab=RG}
 C {lab_pin.sym} 1380 2560 0 0 {name=lmw1g lab=X1}
@@ -309,7 +309,7 @@ C {lab_pin.sym} 1420 2690 0 1 {name=lmw2s lab=NW}
 C {lab_pin.sym} 1380 2720 0 0 {name=lmw2g lab=VQL}
 C {lab_pin.sym} 1420 2750 0 1 {name=lmw2d lab=VSS}
 C {lab_pin.sym} 1420 2720 0 1 {name=lmw2b lab=NW}
-T {cascode to VSS, stops near VQL + 0.7 V. Most of MR's gate charge goes to VSS instead of VQL, so that VQL is back below VRST + 0.4 V before EN rises at ff. MX6 takes RG the rest of the way} 1490 2710 0 0 0.2 0.2 {}
+T {cascode to VSS, stops near VQL + 0.7 V. Most of MR's gate charge then bypasses VQL, which must settle before EN rises at ff} 1490 2710 0 0 0.2 0.2 {}
 T {STATIC PATH} 700 3200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 3320 0 0 {name=MT1 l=25u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 3290 0 1 {name=lmt1d lab=SA}
