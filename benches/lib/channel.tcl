@@ -84,6 +84,8 @@ namespace eval channel {
         xchan.xquench.xmb10          xchan.xquench.vddokb     xchan.vddok              vddh
         xchan.xquench.xmb11          xchan.xquench.vddokb     xchan.vddok              xchan.vql
         xchan.xresetdrv.xmu8         vddh                     xchan.xresetdrv.sp       xchan.vql
+        xchan.xresetdrv.xmw1         xchan.xresetdrv.x1       xchan.xresetdrv.nw       xchan.rg
+        xchan.xresetdrv.xmw2         xchan.vql                0                        xchan.xresetdrv.nw
         xchan.xresetdrv.xmv1         xchan.vql                xchan.xresetdrv.vcg      xchan.xresetdrv.vc2
         xchan.xresetdrv.xmv4         xchan.vql                xchan.xresetdrv.vc2      vddh
         xchan.xresetdrv.xmv2         xchan.xresetdrv.vcg      xchan.xresetdrv.vcg      xchan.xresetdrv.vc1
