@@ -53,12 +53,12 @@ signoff: netlist
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-# outside CI: each block's shortest bench at the crossings, into doc/crossings.rst
+# outside CI: each block's shortest bench at the crossings, into doc/crossings.rst, missed rows too
 CROSSINGS := ss_cold_high,ff_hot_low,ff_hot_high,tt_hot,ss_cold_fast_passives,ff_cold_slow_passives
 CROSSING_BENCHES := rin loop cmp_sweep rnet_settle vrst seq_block hvdrv cycle
 
 crossings: netlist
-	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 6 --out build/crossings
+	-signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 5 --out build/crossings
 	tclsh scripts/crossings.tcl build/crossings doc/crossings.rst "the run of commit $$(git rev-parse --short HEAD) on $$(date +%Y-%m-%d)"
 
 clean:

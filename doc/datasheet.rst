@@ -213,3 +213,12 @@ Notes
 - Every transient bench starts with ARM low; the high-voltage latches start from the
   ARM-low state by initial conditions, because the operating point of the level shifters
   does not converge from scratch.
+- The comparator inputs are AC-coupled to the TIA output with a 0.5 us time constant, so
+  the threshold holds its DC value only on average. Charge taken through the bias
+  resistors while each photon pulls the output down raises the threshold with the photon
+  rate (a design review measured about +12 mV at 10 Mcps at tt and up to +60 mV at
+  50 Mcps at ss_hot in steady state). After ARM has been low for microseconds, the clamp
+  level of the TIA output is the baseline, and the threshold met by the next photons
+  differs from the set value by the replica mismatch until the coupling has settled
+  (about 1 us); at a 50 mV setting the cycle bench measured 37 to 80 mV over 20 mismatch
+  samples at tt. After power-up the inputs need about 3 to 5 us to settle to the pins.

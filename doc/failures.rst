@@ -276,3 +276,24 @@ closed, the device stress check completed and the start state settled.
    * - comparator: offset sigma 2.35 mV version pushed the channel delay to 1.695 ns at ss_hot
      - larger mirror and sinks slowed the first stage
      - 200 uA pair over 50 uA cascodes, sinks 30u/0.8u, mirror 12u/0.4u: sigma 2.94 mV, delay row kept
+   * - RG overshot VDDH by about 90 mV at MR's turn-off
+     - X2's rising edge coupled through the output pair before its pull-down conducted
+     - a 48 um HV PMOS starts RG's fall from X1, one stage earlier
+   * - restore error 85 mV at tt
+     - RGB led RG, so the dummy took its charge while MR still tied the anode to VRST, and MR's turn-off charge then stayed on the anode
+     - dummy pull-down at 8 um, so that RGB crosses RG mid-swing (64 mV at tt in the reset driver's runs; at 6 um the anode dipped after MR was off, at 10 to 12 um RGB led again)
+   * - EN rose before MR was fully off at ff_cold and ff, 125 C, 1.32/3.63 V
+     - RG's low level is VQL, and VQL jumped by about 0.3 V with the drivers' charge
+     - a cascode sends most of MR's gate charge to VSS instead of VQL; ff_cold still loses this race by about 1 ns with the bandgap-referenced VQL (listed in signoff/pending)
+   * - VQL level 0.52 V at tt against a target of 0.3 V, 0.40 V at ff, 125 C, 3.63 V against 0.63 V
+     - the diode stack that set VDDH - VQL drifted with process and temperature
+     - bandgap cell on VQL with a resistor divider from VDDH, set for VDDH - VQL of 2.92 V (2.91 to 2.94 V over corners and crossings)
+   * - quench latch settled in the wrong state with the first bandgap netlist
+     - its emitter nets were named EA and EB, which already belonged to the level shifter
+     - unique net names after listing every label in the leaf
+   * - VQL went to VDDH at power-up
+     - with no current in the bandgap core nothing pulled VQL down
+     - start device from VQL to the sink gate, off once VQL is regulated
+   * - channel operating point failed with NaN at ss_hot
+     - the HBT self-heating node floated
+     - npn13G2v_5t with its thermal node on VSS

@@ -36,7 +36,11 @@ foreach line [lrange $lines 2 end] { lappend rows [cells $line] }
 
 # FIGURES OF THE BENCHES WITHOUT ROWS
 set figures {}
-foreach bench {seq_block hvdrv} {
+set wanted {
+    seq_block {errors trim_monotonic holdoff_ns reset_ns settle_ns}
+    hvdrv {qon_to_mq_ns bbm_quench_to_reset_ns bbm_reset_to_quench_ns hv_gate_max_v load_vsg reset_load_vsg sa_max}
+}
+foreach {bench names} $wanted {
     set runs [lsort [glob -nocomplain -type d [file join $folder spec $bench *]]]
     if {[llength $runs] == 0} {
         error "crossings: no runs of $bench in $folder"
@@ -49,8 +53,8 @@ foreach bench {seq_block hvdrv} {
         set channel [open $log]
         set values {}
         foreach line [split [read $channel] \n] {
-            if {[regexp {^(errors|trim_monotonic|break_before_make_ps|holdoff_ns|reset_ns|settle_ns)\s*=\s*(\S+)} $line -> name value]} {
-                lappend values "$name $value"
+            if {[regexp {^(\w+)\s*=\s*(\S+)$} $line -> name value] && $name in $names} {
+                lappend values "$name [format %.4g $value]"
             }
         }
         close $channel

@@ -25,18 +25,36 @@ proc gnuplot {script} {
     close $channel
 }
 
+# columns of a wrdata file by vector name, from 1 as gnuplot counts
+proc columns {path names} {
+    set channel [open $path]
+    set header [regexp -all -inline {\S+} [gets $channel]]
+    close $channel
+    set numbers {}
+    foreach name $names {
+        set index [lsearch -exact $header $name]
+        if {$index < 0} {
+            puts stderr "error: no column $name in $path"
+            exit 1
+        }
+        lappend numbers [expr {$index + 1}]
+    }
+    return $numbers
+}
+
 # PHOTON CYCLE AT TT
 set cycle [require [file join $run spec cycle tt cycle.dat]]
+lassign [columns $cycle {v(anode) v(xchan.vrst) v(det) v(busy) v(xchan.detc)}] anode vrst det busy detc
 gnuplot "
 set terminal png size 900,560 font ',10'
 set output '[file join $root doc cycle_tt.png]'
 set multiplot layout 2,1 title 'Photon cycle at tt (schematic, cycle bench)'
 set grid
-set xrange \[19:40\]
+set xrange \[29:50\]
 set ylabel 'V'
-plot '$cycle' u (\$1*1e9):2 w l lw 2 t 'ANODE', '' u (\$1*1e9):19 w l t 'VRST'
+plot '$cycle' u (\$1*1e9):$anode w l lw 2 t 'ANODE', '' u (\$1*1e9):$vrst w l t 'VRST'
 set xlabel 'time (ns)'
-plot '$cycle' u (\$1*1e9):3 w l lw 2 t 'DET', '' u (\$1*1e9):(\$4+1.5) w l lw 2 t 'BUSY + 1.5 V', '' u (\$1*1e9):(\$10+3) w l t 'DETC + 3 V'
+plot '$cycle' u (\$1*1e9):$det w l lw 2 t 'DET', '' u (\$1*1e9):(\$$busy+1.5) w l lw 2 t 'BUSY + 1.5 V', '' u (\$1*1e9):(\$$detc+3) w l t 'DETC + 3 V'
 unset multiplot
 "
 

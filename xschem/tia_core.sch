@@ -93,7 +93,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 500 400 0 0 {name=MCLP l=0.13u w=8u ng=2 m=1 mode
 C {lab_pin.sym} 520 400 0 1 {name=l9 lab=VDD}
 C {lab_pin.sym} 480 400 0 0 {name=l10 lab=EN}
 T {At 1.08 V and cold, MCL alone has too little gate drive to bring FB down from the clamp entry level, and M3 then pulls the anode under VRST. This pmos half does the first few hundred mV.} 250 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 560 -100 0 0 {name=ROUT w=1u l=20.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 560 -100 0 0 {name=ROUT w=1u l=21u model=rppd body=VSS spiceprefix=X b=0 m=1}
 T {5 kOhm, k R_OUT = 2 kOhm} 400 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -100 0 0 {name=MPC l=1u w=24u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -100 0 1 {name=l11 lab=VDD}
@@ -107,8 +107,10 @@ T {0.5 MOhm, 0.5 us with CC} 1020 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1000 380 0 0 {name=RB w=0.5u l=184u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 T {matched to RA} 1020 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 850 500 0 0 {name=CR model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
-C {lab_pin.sym} 850 530 0 1 {name=l13 lab=VDD}
-T {matched to CC, to VDD as XO is} 640 540 0 0 0.2 0.2 {}
+N 850 530 850 560 {lab=VSS}
+N 850 560 900 560 {lab=VSS}
+N 900 560 900 500 {lab=VSS}
+T {matched to CC} 700 520 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -60 0 1 {name=p1 lab=ANODE}
 C {opin.sym} -600 260 0 1 {name=p2 lab=XS}
 C {ipin.sym} -600 330 0 0 {name=p3 lab=FB}

@@ -91,18 +91,21 @@ On a fresh machine:
 Other targets: `make sim BENCH=cycle CORNER=ss_hot` runs one bench of `signoff/pickup.toml`
 at one corner, and `make block BENCH=seq_block CORNER=tt` one design-time block bench of
 `benches/design.toml`. Unknown bench or corner names and missing tools stop with an error.
+`make crossings` runs each block's shortest bench at the crossings of the supply,
+temperature and passive ranges (`benches/crossings.toml`, outside CI) and writes
+`doc/crossings.rst`.
 
 ## Repository
 
 | Path | Contents |
 |---|---|
-| `xschem/` | the nine leaf schematics (bias, tia_core, tia_amp, cmp, seq, dly, qdrv, rdrv, rnet) |
+| `xschem/` | the nine leaf schematics (bias, tia_core, tia_amp, cmp, seq, dly, qdrv, rdrv, rnet); tia_core, tia_amp and rnet are drawn as circuits, the other six are still lists of devices joined by labels |
 | `spice/` | hand-written levels above the leaves: `tia.spice`, `pickup.spice` (with estimated wire loads) |
 | `benches/` | ngspice decks, their Tcl post scripts and `lib/` (SPAD model, pins, measurement library) |
 | `signoff/` | `pickup.toml`, the locked limits and corners, and `pending` |
-| `tests/` | `run.tcl` (measurement tests) and `cases/` |
-| `scripts/` | `results.tcl` (results of a run into this file and the datasheet), `plots.tcl` (datasheet plots, needs gnuplot) |
-| `doc/` | design review table, design failures, datasheet and its plots |
+| `tests/` | `run.tcl` (measurement tests), `cases/` (the rppd noise deck) and `faults/` (planted faults, applied by signoff to a copy) |
+| `scripts/` | `results.tcl` (results of a run into this file and the datasheet), `plots.tcl` (datasheet plots, needs gnuplot), `crossings.tcl` (crossing table) |
+| `doc/` | design review table, design failures, crossing table, datasheet and its plots |
 
 ## Departures from the original circuit
 
@@ -124,6 +127,12 @@ in a 0.18 um high-voltage process. This channel departs from it as follows.
 - The sequencer times the reset from MR's real state (MRS, reported by the reset driver in
   the VDD domain) and releases the TIA only after MR is off, because the interlocked
   high-voltage drivers turn MR on and off about 1 to 2 ns after their command.
+- The SPAD is back above breakdown a few ns before the TIA can time it (the settle after
+  EN rises). A comparator edge while BUSY and EN are high is such an avalanche: it is
+  quenched again and the hold-off restarts, with no DET edge, so every DET edge comes
+  within 1.5 ns of its avalanche.
+- VQL, the low rail of the HV drivers, is held at VDDH - 2.92 V by a shunt regulator whose
+  set point comes from a bandgap cell (npn13G2v) built on VQL.
 - During the dead time the TIA's feedback node is held at a replica of its idle voltage,
   so the sink keeps carrying its bias current in every phase and the loop restarts from
   its operating point when it is re-enabled.
