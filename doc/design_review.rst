@@ -304,8 +304,9 @@ Review of the AC-coupled threshold path
      - VDD ripple reached OUT through XO but not OUTREF, which was held to VSS (0.53 to 0.65
        of the ripple at tt).
      - minor
-     - CR runs to VDD, so OUT and OUTREF see the same coupling.
-     - not measured after the fix.
+     - CR was taken to VDD, so that OUT and OUTREF see the same coupling, and taken back to
+       VSS after U1.
+     - State: open.
    * - T8
      - OUT goes below VSS in an avalanche (-0.47 V at tt), and the stress check held it
        against VDD.
@@ -320,3 +321,58 @@ Review of the AC-coupled threshold path
      - cycle and rate print the threshold met by each photon, and a row holds it over 20
        samples.
      - row threshold_samples. State: see signoff/pending.
+
+Review of the threshold path and the requench together
+------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, state
+   * - U1
+     - Start-up at tt failed: with OUTREF's capacitor to VDD, OUTREF rose to 1.2 V with VDD
+       and fell back through 0.5 MOhm; OUT - OUTREF was -170 mV at the first photon, DETC
+       stayed high and the channel requenched for ever.
+     - serious
+     - OUTREF's capacitor back to VSS (T7 is open again). At power-up OUT then follows XO up
+       and OUTREF stays low, so the comparator cannot fire.
+     - row startup (every corner). State: see the results table.
+   * - U2
+     - Requench loop at a 50 mV threshold at ss_cold: EN rises in 1.3 ns through four series
+       PMOS, FB overshoots FBREP by 20 mV and OUT dips by about 90 mV inside the blind window;
+       with a 2.8 mV FB - FBREP offset and the coupling charged while armed, every EN rise
+       trips DETC and the channel requenches every 13.5 ns.
+     - serious
+     - None yet (ignore DETC for the first ns after EN rises, or a faster EN edge with less
+       charge on FB).
+     - no bench charges the coupling while armed. State: open, in signoff/pending.
+   * - U3
+     - The threshold still rises with the photon rate (T2): +9 and +15 mV at 10 Mcps, +47 and
+       +73 mV at 50 Mcps at ss_hot and ss_cold, 0.8 to 0.95 ps of DET per mV.
+     - serious
+     - None yet (a baseline restorer or a DC-coupled threshold path).
+     - State: open, in signoff/pending.
+   * - U4
+     - The requench latch sets 250 to 340 ps after DETC while BUSY falls in 100 ps: for
+       avalanche onsets in a 2.4 ps window just before BUSY falls, DET is a runt of 14 to
+       186 ps or BUSY pulses low for 0.5 ns without DET.
+     - minor
+     - None yet (a faster set path, DET and BUSY gated until the latch has resolved).
+     - State: open, in signoff/pending.
+   * - U5
+     - After ARM rises, the threshold is off by 5.9 mV per mV of FB - FBREP for about 0.5 us
+       (sigma about 16 mV), because the coupling has settled at the clamp level.
+     - minor
+     - As T3: the larger FB replica.
+     - row threshold_samples. State: in signoff/pending.
+
+The reviewer also worked these cases with no fault: rearm_window at ss_cold (0 errors), a
+photon in each phase at tt, two blind photons in a row, ARM falling during a requench, ARM
+rising with a photon, the MQ and MR interlock through a requench, EN at the requench
+latch's release, OUT below VSS (no junction on OUT), XO headroom for a 400 mV threshold in a
+1 mA avalanche, the trip error over 20 samples at tt, and cycle at ss_hot and ss_cold.
