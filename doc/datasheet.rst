@@ -58,7 +58,7 @@ Results
 -------
 
 .. results begin
-Figures from the signoff run of `bash .ci/run` in a fresh clone of commit 7d2a988 (2026-12-20), all from the schematic.
+Figures from the signoff run of `bash .ci/run` in a fresh clone of commit c23a08d (2026-12-21), all from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -71,43 +71,43 @@ Figures from the signoff run of `bash .ci/run` in a fresh clone of commit 7d2a98
      - ff_cold
    * - rin_1mhz
      - ohm
-     - 93.08
-     - 132.5
-     - 94.93
-     - 70.98
+     - 93.01
+     - 132.6
+     - 95.01
+     - 70.81
    * - phase_margin
      - deg
-     - 62.13
-     - 65.03
-     - 61.77
-     - 59.56
+     - 62.93
+     - 67.05
+     - 63.58
+     - 60.06
    * - delay
      - ns
-     - 1.122
-     - 1.439
-     - 1.292
-     - 0.9698
+     - 1.166
+     - 1.45
+     - 1.315
+     - 1.009
    * - jitter
      - ps
-     - 10.74
-     - 13.27
-     - 9.098
-     - 10.27
+     - 6.121
+     - 6.568
+     - 5.195
+     - 6.027
    * - dead_time
      - ns
-     - 10.55
-     - 14.47
-     - 14.06
-     - 8.007
+     - 10.62
+     - 14.07
+     - 14.22
+     - 8.202
    * - restore_error
      - mV
-     - 53.19 (worst sample)
+     - 91.2 (worst sample)
      - not run
      - not run
      - not run
    * - static_power
      - mW
-     - 2.684
+     - 3.279
      - not run
      - not run
      - not run
@@ -116,7 +116,7 @@ Figures from the signoff run of `bash .ci/run` in a fresh clone of commit 7d2a98
      - 0
      - 0
      - 0
-     - 0
+     - 2
    * - function_tt
      - 
      - 0
@@ -126,57 +126,63 @@ Figures from the signoff run of `bash .ci/run` in a fresh clone of commit 7d2a98
    * - startup
      - 
      - 0
-     - 0
-     - 0
-     - 0
+     - 1
+     - 2
+     - 1
    * - rate_50mcps
      - 
      - 0
      - 0
      - 0
      - 0
+   * - rearm_window
+     - 
+     - 0
+     - 0
+     - 0
+     - 2
    * - reset_settle_tt
      - mV
-     - 20.08
+     - 20.16
      - not run
      - not run
      - not run
    * - reset_settle
      - mV
-     - 3.265
-     - 11.75
-     - 5.306
-     - 0.8462
+     - 3.278
+     - 11.81
+     - 5.331
+     - 0.8493
    * - cmp_trip_ss_cold
      - mV
      - not run
      - not run
-     - 5.971
+     - 1.7
      - not run
    * - cmp_delay_ss_cold
      - ns
      - not run
      - not run
-     - 0.7385
+     - 0.8224
      - not run
    * - function_vth50_samples
      - 
-     - 13 (worst sample)
+     - 0 (worst sample)
      - not run
      - not run
      - not run
    * - vrst_phase_margin
      - deg
-     - 61.78
-     - 71.12
-     - 60.18
-     - 53.88
+     - 61.65
+     - 71.09
+     - 60.04
+     - 53.66
    * - vrst_phase_margin_loaded
      - deg
-     - 63.35
-     - 71.33
-     - 61.55
-     - 56.68
+     - 63.32
+     - 71.32
+     - 61.53
+     - 56.64
    * - vrst_level
      - mV
      - 46.1
@@ -185,10 +191,46 @@ Figures from the signoff run of `bash .ci/run` in a fresh clone of commit 7d2a98
      - 44.02
    * - vrst_recovery
      - mV
-     - 0.8123
-     - 0.8111
-     - 0.2358
-     - 0.4098
+     - 0.7806
+     - 0.8096
+     - 0.2108
+     - 0.3701
+   * - vql_phase_margin
+     - deg
+     - 88.29
+     - 148.5
+     - 115.7
+     - 88.56
+   * - trip_error_samples
+     - mV
+     - 9.935 (worst sample)
+     - not run
+     - not run
+     - not run
+   * - delay_ss_hot_samples
+     - ns
+     - not run
+     - 1.656 (worst sample)
+     - not run
+     - not run
+   * - jitter_ss_hot_samples
+     - ps
+     - not run
+     - 7.743 (worst sample)
+     - not run
+     - not run
+   * - delay_margin
+     - ns
+     - 1.166
+     - 1.45
+     - 1.315
+     - 1.009
+   * - threshold_samples
+     - mV
+     - 131.5 (worst sample)
+     - not run
+     - not run
+     - not run
 
 .. results end
 
