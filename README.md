@@ -201,6 +201,7 @@ The plan's budget is under one million time points in all and about 15 minutes o
 8 cores. The CI run named above took 2681 s of wall time on 8 cores, and ended SIGNOFF
 FAIL only because the planted EN-release fault could not be counted while the function row
 fails at ff_cold without it; that fault is now listed in `signoff/pending`, which the run
-did not yet have; with it the faults check should end open, which a run of `signoff run
-signoff/pickup.toml --only faults` on the current commit was used to confirm. The mismatch
+did not yet have. With it the faults check should end open; a rerun of that check alone
+(`signoff run signoff/pickup.toml --only faults`) on the current commit had not finished
+when this was written, and the full CI was not rerun. The mismatch
 rows run 80 cycle and 20 step transients, which is most of the time.
