@@ -7,16 +7,20 @@ CORNERS := tt ss_hot ss_cold ff_cold
 CONFIG  := signoff/pickup.toml
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
+LAYOUTS := tia_core tia_amp rnet
+GDS     := $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUTS)))
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 
 BENCH ?= cycle
 CORNER ?= tt
 
-.PHONY: all netlist sim block main test signoff crossings tools clean
+.PHONY: all netlist layout sim block main test signoff crossings tools clean
 
-all: netlist
+all: netlist layout
 
 tools:
-	@for tool in xschem ngspice signoff tclsh; do \
+	@for tool in xschem ngspice magic signoff tclsh; do \
 	  command -v $$tool >/dev/null || { echo "error: $$tool not found on PATH" >&2; exit 1; }; \
 	done
 	@test -f "$(XSCHEMRC)" || { echo "error: no xschemrc under PDK_ROOT ($(PDK_ROOT))" >&2; exit 1; }
@@ -29,7 +33,16 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist $<
 	@grep -q '^\.subckt $*\b' $@ || { echo "error: $@ has no .subckt $*" >&2; rm -f $@; exit 1; }
 
-sim: netlist
+# Magic draws each leaf from its script; marks.py adds the resistor layers that Magic does not write
+layout: tools $(GDS)
+
+build/layout/%.gds: layout/%.tcl layout/marks.py
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log >&2; exit 1; }
+	@test -s $@ || { echo "error: $< wrote no $@" >&2; tail -20 build/layout/$*.log >&2; exit 1; }
+	$(PYTHON_EXE) layout/marks.py $@
+
+sim: netlist layout
 	@echo " $(BENCHES) " | grep -q " $(BENCH) " || { echo "error: unknown bench '$(BENCH)' (one of: $(BENCHES))" >&2; exit 1; }
 	@echo " $(CORNERS) " | grep -q " $(CORNER) " || { echo "error: unknown corner '$(CORNER)' (one of: $(CORNERS))" >&2; exit 1; }
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
@@ -46,7 +59,7 @@ main: netlist
 test: netlist
 	tclsh tests/run.tcl
 
-signoff: netlist
+signoff: netlist layout
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml|*/corners.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \
