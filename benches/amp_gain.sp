@@ -3,7 +3,7 @@ Loop amplifier alone: gain from XS to FB at 1 MHz
 * SUPPLIES AND BIAS
 vvdd vdd 0 {vdd}
 ven en 0 {vdd}
-xmref pt pt vdd vdd sg13_lv_pmos w=2u l=0.25u ng=1 m=1
+xmref pt pt vdd vdd sg13_lv_pmos w=2u l=0.25u ng=1 m=1 ; a tenth of MPC, so MPC carries its 365 uA
 iref pt 0 36.5u
 
 * AMPLIFIER
@@ -13,11 +13,9 @@ xdut xs fb x1 en pt vdd 0 tia_amp
 rdc x1 xs 1meg
 cin in xs 1u
 vin in 0 dc 0 ac 1
-cfb fb 0 80f
+cfb fb 0 80f ; gates of M3 and M6 in tia_core
 
 .control
-op
-print v(xs) v(x1) v(fb)
 ac lin 1 1meg 1meg
 let amp_gain_1mhz = mag(v(fb))
 echo "amp_gain_1mhz = $&amp_gain_1mhz"
