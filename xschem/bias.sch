@@ -162,20 +162,10 @@ C {lab_pin.sym} -20 900 0 0 {name=l68 lab=PT}
 C {lab_pin.sym} 20 870 0 1 {name=l69 lab=VDD}
 C {lab_pin.sym} 20 900 0 1 {name=l70 lab=VDD}
 T {150 uA, trimmed 2 % for its VDS} -40 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 900 0 0 {name=MFR l=0.2u w=9u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 870 0 1 {name=l71 lab=DFR}
-C {lab_pin.sym} 380 900 0 0 {name=l72 lab=FBREP}
-C {lab_pin.sym} 420 930 0 1 {name=l73 lab=VSS}
-C {lab_pin.sym} 420 900 0 1 {name=l74 lab=VSS}
-T {M3 / 2, area for matching to M3} 360 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 900 0 0 {name=CFR model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 800 870 0 1 {name=l75 lab=FBREP}
 C {lab_pin.sym} 800 930 0 1 {name=l76 lab=VSS}
 T {holds FB in clamp} 760 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 900 0 0 {name=RFD w=3u l=4u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 870 0 1 {name=l77 lab=FBREP}
-C {lab_pin.sym} 1200 930 0 1 {name=l78 lab=DFR}
-T {drops MFR drain to the M3 drain level} 1160 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 1200 0 0 {name=CVC model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 1170 0 1 {name=l93 lab=VCAS}
 C {lab_pin.sym} 400 1230 0 1 {name=l94 lab=VDD}

@@ -47,6 +47,12 @@ N 380 430 380 460 {lab=FBREP}
 N 520 430 520 460 {lab=FBREP}
 N 380 460 520 460 {lab=FBREP}
 N 520 460 700 460 {lab=FBREP}
+N 700 460 700 360 {lab=FBREP}
+N 700 400 760 400 {lab=FBREP}
+N 800 430 800 500 {lab=VSS}
+N 800 370 800 300 {lab=DFR}
+N 800 300 700 300 {lab=DFR}
+N 700 300 680 300 {lab=DFR}
 N 560 -70 560 100 {lab=XO}
 N 560 100 620 100 {lab=XO}
 N 620 100 720 100 {lab=XO}
@@ -111,6 +117,38 @@ N 850 530 850 560 {lab=VSS}
 N 850 560 900 560 {lab=VSS}
 N 900 560 900 500 {lab=VSS}
 T {matched to CC} 700 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 400 0 0 {name=MFR l=0.2u w=9u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 400 0 1 {name=l17 lab=VSS}
+T {FB replica, M3 / 2, in the M3 and M6 group} 820 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 700 330 2 0 {name=RFD w=3u l=4u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {drops the MFR drain to the M3 drain level} 560 270 0 0 0.2 0.2 {}
+T {MATCHING DUMMIES} 140 620 0 0 0.4 0.4 {}
+T {Ends of the M3, M6 and MFR row. The drain is on DFR, the net of the finger beside it, so that LVS keeps them.} 140 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 760 0 0 {name=MD1 l=0.2u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 760 0 0 {name=MD2 l=0.2u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 220 730 220 710 {lab=DFR}
+N 220 710 420 710 {lab=DFR}
+N 420 710 420 730 {lab=DFR}
+N 420 710 480 710 {lab=DFR}
+C {lab_pin.sym} 480 710 0 1 {name=l18 lab=DFR}
+N 180 760 160 760 {lab=VSS}
+N 160 760 160 820 {lab=VSS}
+N 160 820 220 820 {lab=VSS}
+N 220 790 220 820 {lab=VSS}
+N 220 760 240 760 {lab=VSS}
+N 240 760 240 820 {lab=VSS}
+N 220 820 240 820 {lab=VSS}
+N 240 820 360 820 {lab=VSS}
+N 380 760 360 760 {lab=VSS}
+N 360 760 360 820 {lab=VSS}
+N 360 820 420 820 {lab=VSS}
+N 420 790 420 820 {lab=VSS}
+N 420 760 440 760 {lab=VSS}
+N 440 760 440 820 {lab=VSS}
+N 420 820 440 820 {lab=VSS}
+N 440 820 480 820 {lab=VSS}
+C {lab_pin.sym} 480 820 0 1 {name=l19 lab=VSS}
+C {lab_pin.sym} 680 300 0 0 {name=l20 lab=DFR}
 C {iopin.sym} -600 -60 0 1 {name=p1 lab=ANODE}
 C {opin.sym} -600 260 0 1 {name=p2 lab=XS}
 C {ipin.sym} -600 330 0 0 {name=p3 lab=FB}
