@@ -30,9 +30,13 @@ proc via {level x y} {
     rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
+# intermediate pads are widened to the minimum metal area
 proc stack {from to x y} {
     for {set level $from} {$level < $to} {incr level} {
         via $level $x $y
+        if {$level > $from} {
+            rect m$level [expr {$x - 0.225}] [expr {$y - 0.225}] [expr {$x + 0.225}] [expr {$y + 0.225}]
+        }
     }
 }
 
@@ -63,9 +67,11 @@ proc strip {x nf l k {mirror 1}} {
 
 # Drain and source straps on Metal2 across the strips of a placed MOS, with a cut on
 # each strip of their own net. Returns the bar ends {dx1 dx2 dy sx1 sx2 sy gy}.
-proc straps {x y w l nf {mirror 1} {offset 0.33} {width 0.3}} {
-    set dy [expr {$y - 0.095 + $offset}]
-    set sy [expr {$y - 0.095 - $offset}]
+# A device with gate contacts at one end only has its strips 0.095 um below its origin.
+proc straps {x y w l nf {mirror 1} {offset 0.33} {width 0.3} {both 0}} {
+    set centre [expr {$both ? $y : $y - 0.095}]
+    set dy [expr {$centre + $offset}]
+    set sy [expr {$centre - $offset}]
     set drains {}
     set sources {}
     for {set k 0} {$k <= $nf} {incr k} {
@@ -78,30 +84,37 @@ proc straps {x y w l nf {mirror 1} {offset 0.33} {width 0.3}} {
             via 1 $sx $sy
         }
     }
-    set dx1 [expr {min([tcl::mathfunc::min {*}$drains], [tcl::mathfunc::max {*}$drains]) - 0.15}]
     set dx2 [expr {[tcl::mathfunc::max {*}$drains] + 0.15}]
     set dx1 [expr {[tcl::mathfunc::min {*}$drains] - 0.15}]
     set sx1 [expr {[tcl::mathfunc::min {*}$sources] - 0.15}]
     set sx2 [expr {[tcl::mathfunc::max {*}$sources] + 0.15}]
     hbar m2 $dx1 $dx2 $dy $width
     hbar m2 $sx1 $sx2 $sy $width
-    return [list $dx1 $dx2 $dy $sx1 $sx2 $sy [expr {$y + $w / 2.0 + 0.125}]]
+    return [list $dx1 $dx2 $dy $sx1 $sx2 $sy [expr {$y + $w / 2.0 + ($both ? 0.22 : 0.125)}]]
+}
+
+# Metal2 over a whole gate row and on to x, taller than the row so that it leaves no notch
+proc gate_bus {x gy l nf to} {
+    set span [expr {$nf / 2.0 * ($l + 0.38) + 0.1}]
+    hbar m2 [expr {min($x - $span, $to)}] [expr {max($x + $span, $to)}] $gy 0.4
 }
 
 set mos {topc 1 botc 0 conn_gates 1 viasrc 0 viadrn 0 viagate 100}
+# gates contacted at both ends keep the pSD edges clear of the poly ends
+set both {topc 1 botc 1 conn_gates 1 viasrc 0 viadrn 0 viagate 100}
 
 # DEVICES
 device unit_m3 sg13_lv_nmos [dict merge $mos {w 1.5 l 0.2 nf 3 guard 0}]
 device unit_m6 sg13_lv_nmos [dict merge $mos {w 1.6 l 0.2 nf 3 guard 0}]
 device unit_mfr sg13_lv_nmos [dict merge $mos {w 1.5 l 0.2 nf 3 guard 0}]
 device dummy sg13_lv_nmos [dict merge $mos {w 1.5 l 0.2 nf 1 guard 0}]
-device hv1 sg13_hv_nmos [dict merge $mos {w 5 l 0.45 nf 8 guard 1}]
-device hv2 sg13_hv_nmos [dict merge $mos {w 5 l 0.45 nf 2 guard 1}]
-device mxk sg13_lv_pmos [dict merge $mos {w 4 l 0.13 nf 2 guard 1}]
-device mib sg13_lv_pmos [dict merge $mos {w 2 l 0.5 nf 15 guard 1}]
-device mcl sg13_lv_nmos [dict merge $mos {w 2 l 0.13 nf 2 guard 1}]
-device mclp sg13_lv_pmos [dict merge $mos {w 4 l 0.13 nf 2 guard 1}]
-device mpc sg13_lv_pmos [dict merge $mos {w 2 l 1 nf 12 guard 1}]
+device hv1 sg13_hv_nmos [dict merge $both {w 5 l 0.45 nf 8 guard 1}]
+device hv2 sg13_hv_nmos [dict merge $both {w 5 l 0.45 nf 2 guard 1}]
+device mxk sg13_lv_pmos [dict merge $both {w 4 l 0.13 nf 2 guard 1}]
+device mib sg13_lv_pmos [dict merge $both {w 2 l 0.5 nf 15 guard 1}]
+device mcl sg13_lv_nmos [dict merge $both {w 2 l 0.13 nf 2 guard 1}]
+device mclp sg13_lv_pmos [dict merge $both {w 4 l 0.13 nf 2 guard 1}]
+device mpc sg13_lv_pmos [dict merge $both {w 2 l 1 nf 12 guard 1}]
 device rppd_1 rppd {w 1 l 21 bar 0 guard 0}
 device rppd_2 rppd {w 3 l 4 bar 0 guard 0}
 for {set i 1} {$i <= 8} {incr i} {
@@ -138,7 +151,7 @@ foreach {x mirror outer} {18.1 -1 17.0 40.1 1 41.2} {
     set drain [expr {$x - $mirror * 0.29}]
     set source [expr {$x + $mirror * 0.29}]
     via 1 $drain 0.235
-    hbar m2 [expr {$drain - 0.4}] [expr {$drain + 0.4}] 0.235
+    hbar m2 [expr {$drain - 0.3}] [expr {$drain + 0.3}] 0.235
     via 1 $source -0.425
     via 2 $drain 0.235
     vbar m3 $drain 0.235 -4.6
@@ -154,7 +167,9 @@ foreach {x mirror outer} {18.1 -1 17.0 40.1 1 41.2} {
 hbar m2 16.85 41.35 -0.425
 box values 16.6um -1.68um 41.4um -1.52um
 sg13g2::subconn_draw
-hbar m1 15.85 41.5 -1.6
+hbar m1 15.85 42.35 -1.6
+vbar m1 42.2 -1.6 -14.0
+stack 1 3 42.2 -14.0
 hbar m2 22.45 35.75 2.0
 hbar m2 19.85 43.65 2.8
 
@@ -166,8 +181,8 @@ hbar m4 17.9 41.75 -4.6 0.4
 # HV CASCODES
 place hv1 6 0
 place hv2 6 -9
-set hv1 [straps 6 0 5 0.45 8 1 1.2 0.4]
-set hv2 [straps 6 -9 5 0.45 2 1 1.2 0.4]
+set hv1 [straps 6 0 5 0.45 8 1 1.2 0.4 1]
+set hv2 [straps 6 -9 5 0.45 2 1 1.2 0.4 1]
 hbar m2 0.5 [lindex $hv1 1] [lindex $hv1 2] 0.4
 hbar m2 0.5 [lindex $hv2 1] [lindex $hv2 2] 0.4
 vbar m3 0.8 [lindex $hv1 2] [lindex $hv2 2]
@@ -175,8 +190,8 @@ via 2 0.8 [lindex $hv1 2]
 via 2 0.8 [lindex $hv2 2]
 hbar m2 [lindex $hv1 3] 13.15 [lindex $hv1 5] 0.4
 hbar m2 [lindex $hv2 3] 15.65 [lindex $hv2 5] 0.4
-hbar m2 6 11.15 [lindex $hv1 6]
-hbar m2 6 11.15 [lindex $hv2 6]
+gate_bus 6 [lindex $hv1 6] 0.45 8 11.15
+gate_bus 6 [lindex $hv2 6] 0.45 2 11.15
 vbar m3 11.0 [lindex $hv1 6] [lindex $hv2 6]
 via 2 11.0 [lindex $hv1 6]
 via 2 11.0 [lindex $hv2 6]
@@ -184,13 +199,13 @@ via 2 15.5 [lindex $hv2 5]
 vbar m3 15.5 [lindex $hv2 5] -3.0
 via 3 15.5 -3.0
 # substrate rings to the VSS rail
-vbar m1 6 -3.0 -6.0
-vbar m1 6 -12.0 -14.0
+vbar m1 6 -3.1 -5.9
+vbar m1 6 -12.1 -14.0
 stack 1 3 6 -14.0
 
 # CLAMP AND SINK SWITCHES
 place mxk 13.5 8
-set mxk [straps 13.5 8 4 0.13 2]
+set mxk [straps 13.5 8 4 0.13 2 1 0.33 0.3 1]
 via 2 13.0 [lindex $mxk 2]
 vbar m3 13.0 [lindex $mxk 2] [lindex $hv1 5]
 via 2 13.0 [lindex $hv1 5]
@@ -198,10 +213,10 @@ hbar m2 [lindex $mxk 3] 14.65 [lindex $mxk 5]
 via 2 14.5 [lindex $mxk 5]
 vbar m3 14.5 [lindex $mxk 5] -3.0
 via 3 14.5 -3.0
-hbar m2 13.5 20.15 [lindex $mxk 6]
+gate_bus 13.5 [lindex $mxk 6] 0.13 2 20.15
 
 place mcl 24 6
-set mcl [straps 24 6 2 0.13 2]
+set mcl [straps 24 6 2 0.13 2 1 0.33 0.3 1]
 hbar m2 23.45 [lindex $mcl 4] [lindex $mcl 5]
 via 2 24.5 [lindex $mcl 2]
 vbar m3 24.5 [lindex $mcl 2] 2.0
@@ -209,12 +224,12 @@ via 2 24.5 2.0
 via 2 23.6 [lindex $mcl 5]
 vbar m3 23.6 [lindex $mcl 5] 2.8
 via 2 23.6 2.8
-hbar m2 22.0 24 [lindex $mcl 6]
+gate_bus 24 [lindex $mcl 6] 0.13 2 22.0
 hbar m1 16.0 23.0 5.0
 vbar m1 16.0 5.0 -1.6
 
 place mclp 30 7
-set mclp [straps 30 7 4 0.13 2]
+set mclp [straps 30 7 4 0.13 2 1 0.33 0.3 1]
 hbar m2 [lindex $mclp 3] 30.9 [lindex $mclp 5]
 via 2 29.5 [lindex $mclp 2]
 vbar m3 29.5 [lindex $mclp 2] 2.8
@@ -222,14 +237,14 @@ via 2 29.5 2.8
 via 2 30.75 [lindex $mclp 5]
 vbar m3 30.75 [lindex $mclp 5] 2.0
 via 2 30.75 2.0
-hbar m2 19.85 30 [lindex $mclp 6]
+gate_bus 30 [lindex $mclp 6] 0.13 2 19.85
 vbar m3 20.0 [lindex $mclp 6] [lindex $mxk 6]
 via 2 20.0 [lindex $mclp 6]
 via 2 20.0 [lindex $mxk 6]
 
 # BIAS SOURCES
 place mib 25 13
-set mib [straps 25 13 2 0.5 15]
+set mib [straps 25 13 2 0.5 15 1 0.33 0.3 1]
 hbar m2 16.35 [lindex $mib 1] [lindex $mib 2]
 via 2 16.5 [lindex $mib 2]
 vbar m3 16.5 [lindex $mib 2] -3.0
@@ -239,7 +254,7 @@ via 2 33.5 [lindex $mib 5]
 vbar m3 33.5 [lindex $mib 5] 16.5
 
 place mpc 44 13
-set mpc [straps 44 13 2 1 12]
+set mpc [straps 44 13 2 1 12 1 0.33 0.3 1]
 via 2 52.4 [lindex $mpc 2]
 hbar m2 [lindex $mpc 0] 52.55 [lindex $mpc 2]
 vbar m3 52.4 [lindex $mpc 2] -3.8
@@ -247,12 +262,13 @@ via 3 52.4 -3.8
 via 2 50.9 [lindex $mpc 5]
 hbar m2 [lindex $mpc 3] 51.05 [lindex $mpc 5]
 vbar m3 50.9 [lindex $mpc 5] 16.5
-hbar m2 25 44 [lindex $mib 6]
+gate_bus 25 [lindex $mib 6] 0.5 15 44
+gate_bus 44 [lindex $mpc 6] 1 12 44
 
 # nwell rings to the VDD rail
-vbar m1 13.5 10.4 16.5
-vbar m1 25 14.4 16.5
-vbar m1 44 14.4 16.5
+vbar m1 13.5 10.62 16.5
+vbar m1 25 14.62 16.5
+vbar m1 44 14.62 16.5
 hbar m1 31.0 33.2 7.0
 vbar m1 33.2 7.0 16.5
 foreach x {13.5 25 44 33.2} {
@@ -285,6 +301,15 @@ for {set i 0} {$i < 8} {incr i} {
 set top 25.28
 set bottom -21.28
 proc segment {i} { return [lindex $::segment_x $i] }
+proc head {x y} {
+    rect m2 [expr {$x - 0.3}] [expr {$y - 0.225}] [expr {$x + 0.3}] [expr {$y + 0.225}]
+}
+foreach i {0 3 4 7} {
+    head [segment $i] $top
+}
+foreach i {2 5 6 7} {
+    head [segment $i] $bottom
+}
 foreach {a b} {0 3 4 7} {
     via 2 [segment $a] $top
     via 2 [segment $b] $top
