@@ -46,6 +46,7 @@ iprobe 0 fbc2 dc 0 ac 0
 
 .option method=gear reltol=1e-4
 .control
+* Device currents are not probed: the drawn tia_core is extracted finger by finger under new names.
 op
 let anode_idle_v = v(anode)
 let vrst_below_idle_mv = 1000 * (v(anode) - v(vrst))
@@ -54,16 +55,11 @@ let tia_vdd_ma = 1000 * i(vtiasupply)
 let threshold_pins_ua = 1e6 * (v(thp) - v(vthp) + v(thn) - v(vthn)) / 50
 let bias_vdd_ma = -1000 * i(vvdd) - tia_vdd_ma
 let vddh_ua = -1e6 * i(vvddh)
-let amp_vdd_ma = tia_vdd_ma - 1000 * @n.xtia.xcore.xmib.nsg13_lv_pmos[ids]
 let fb_offset_mv = 1000 * (v(xtia.fb) - v(fbrep))
 let xo_idle_v = v(xtia.xo)
 set xo_idle = "$&xo_idle_v"
 let half_vdd = 0.5 * v(vdd)
 set half = "$&half_vdd"
-let m6_ua = 1e6 * @n.xtia.xcore.xm6.nsg13_lv_nmos[ids]
-let mpc_ua = -1e6 * @n.xtia.xcore.xmpc.nsg13_lv_pmos[ids]
-echo "m6_ua = $&m6_ua"
-echo "mpc_ua = $&mpc_ua"
 let out_offset_mv = 1000 * (v(out) - v(outref) - v(vthp) + v(vthn))
 echo "anode_idle_v = $&anode_idle_v"
 echo "vrst_below_idle_mv = $&vrst_below_idle_mv"
@@ -72,7 +68,6 @@ echo "tia_vdd_ma = $&tia_vdd_ma"
 echo "threshold_pins_ua = $&threshold_pins_ua"
 echo "bias_vdd_ma = $&bias_vdd_ma"
 echo "vcas_vddh_ua = $&vddh_ua"
-echo "amp_vdd_ma = $&amp_vdd_ma"
 echo "fb_offset_mv = $&fb_offset_mv"
 echo "xo_idle_v = $&xo_idle_v"
 echo "out_offset_mv = $&out_offset_mv"
