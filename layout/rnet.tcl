@@ -16,7 +16,7 @@ proc rect {layer x1 y1 x2 y2} {
 # origin. Its labels go, and the ring's metal is cut where the gate strap leaves, with
 # 0.1 um of metal kept beyond the last contacts for their endcap. Gate straps at both
 # ends keep the ring 0.41 um from the channel (pSD.j1).
-proc hvnmos {name xleft w nf top} {
+proc hvnmos {name xleft w nf gate_up} {
     global pitch toxside toxend
     load $name
     box 0 0 0 0
@@ -24,8 +24,8 @@ proc hvnmos {name xleft w nf top} {
         [list w $w l 0.6 nf $nf guard 1 conn_gates 1 viagate 0 topc 1 botc 1]]
     box -20um -20um 20um 20um
     erase labels
-    set edge [expr {($top ? 1 : -1) * ($w / 2.0 + $toxend)}]
-    set side [expr {$top ? -1 : 1}]
+    set edge [expr {($gate_up ? 1 : -1) * ($w / 2.0 + $toxend)}]
+    set side [expr {$gate_up ? -1 : 1}]
     set y1 [expr {$edge + $side * 0.3}]
     set y2 [expr {$edge + $side * 0.55}]
     box -0.6um ${y1}um 0.6um ${y2}um
