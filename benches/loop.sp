@@ -16,7 +16,7 @@ rthn thn vthn 50
 xbias ibias nb pb vcas vrst fbrep pt 0 vddh vdd vddh 0 bias
 xamp xs fba x1 en pt vdd 0 tia_amp
 xcore anode xs fbc xk xo out outref vthp vthn en enb vcas fbrep pt vdd 0 tia_core
-xwires xs fbc x1 xk xo out outref 0 tia_wires
+xwires xs fbc out outref 0 tia_wires
 
 * Tian probe: a zero-volt source in the loop and a current injection on its load side
 vprobe fba fbc dc 0 ac 1

@@ -38,7 +38,7 @@ xbias2 ibias2 nb2 pb2 vcas2 vrst2 fbrep2 pt2 0 vddh2 vdd2 vddh2 0 bias
 ibias2 vdd2 ibias2 10u
 xamp2 xs2 fba2 x12 en pt2 vdd2 0 tia_amp
 xcore2 anode2 xs2 fbc2 xk2 xo2 out2 outref2 thp thn en enb vcas2 fbrep2 pt2 vdd2 0 tia_core
-xwires2 xs2 fbc2 x12 xk2 xo2 out2 outref2 0 tia_wires
+xwires2 xs2 fbc2 out2 outref2 0 tia_wires
 cspad2 anode2 0 2p
 cdrains2 anode2 0 0.4p
 vprobe fba2 fbc2 dc 0 ac 1

@@ -2,17 +2,15 @@
 .subckt tia ANODE OUT OUTREF VTHP VTHN EN ENB VCAS FBREP PT VDD VSS
 xamp XS FB X1 EN PT VDD VSS tia_amp
 xcore ANODE XS FB XK XO OUT OUTREF VTHP VTHN EN ENB VCAS FBREP PT VDD VSS tia_core
-xwires XS FB X1 XK XO OUT OUTREF VSS tia_wires
+xwires XS FB OUT OUTREF VSS tia_wires
 .ends
 
 * WIRE LOAD ESTIMATES
-* about 0.2 fF/um over the runs of an 80 um block, plus the run to the comparator on OUT and OUTREF
-.subckt tia_wires XS FB X1 XK XO OUT OUTREF VSS
-cxs XS VSS 15f
-cfb FB VSS 25f
-cx1 X1 VSS 10f
-cxk XK VSS 20f
-cxo XO VSS 20f
-cout OUT VSS 15f
-coutref OUTREF VSS 15f
+* the leaves' own wiring comes from their extraction; these are the runs between tia_amp,
+* tia_core and the comparator at this level, which no layout holds yet (about 30 um at 0.2 fF/um)
+.subckt tia_wires XS FB OUT OUTREF VSS
+cxs XS VSS 6f
+cfb FB VSS 6f
+cout OUT VSS 6f
+coutref OUTREF VSS 6f
 .ends
