@@ -297,3 +297,84 @@ closed, the device stress check completed and the start state settled.
    * - channel operating point failed with NaN at ss_hot
      - the HBT self-heating node floated
      - npn13G2v_5t with its thermal node on VSS
+
+Layout
+------
+
+These were met while tia_core, tia_amp and rnet were drawn with Magic scripts and checked
+with the kit's KLayout DRC deck and signoff's LVS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - every device of a leaf drawn on top of the others
+     - the kit's Magic generators reset the box to the origin before drawing
+     - each device in its own cell, placed with getcell
+   * - vias refused as narrower than 0.2 um
+     - under `units microns` the via generator reads the box in internal units
+     - internal units around the call
+   * - LVS found five NMOS instead of four in tia_amp, one with a floating source, and an M1.b notch
+     - the SS bar stopped 0.01 um short of M2's outer source stripe
+     - the bar covers the outer stripes
+   * - LVS: a device reached the rest of its net only through the substrate (tia_core)
+     - the matched row's VSS (source bar, ptap strip, clamp ring) had no metal path to the rail
+     - Metal1 tie and a via stack to the rail
+   * - pSD.i, pSD.j and pSD.j1 in tia_core and rnet (29 errors in rnet)
+     - gates contacted at one end only left the PMOS pSD edge and the HV guard ring too close to the poly ends (0.22 um against 0.40 um inside ThickGateOx)
+     - gates contacted at both ends
+   * - M2.b notches in tia_core
+     - gate-row extensions a little shorter than the generator's Metal2 gate row
+     - one bus taller than the row, over its whole length
+   * - M2.d, M3.d and M4.d
+     - lone pads in via stacks and on the resistor heads under minimum area
+     - wider pads
+   * - M1.c1, M1.a, M1.b and M1.e in rnet
+     - gate exits cut through the guard ring's metal left contacts without end cap, the metal painted back overlapped the ring band, and a VSS plate ran 0.21 um from MD's gate strap
+     - 0.6 um cleared either side of each exit and painted back exactly on the band, the plate joined to the ring through three 0.3 um necks
+   * - rin void on the extracted TIA
+     - the bench probed device currents (@n.xtia.xcore.xm6...), which an extracted netlist renames
+     - the three probes removed (no row used them)
+   * - rnet's own configuration could not find bias and rdrv
+     - the settling bench drives the network from the reset driver and the bias cell
+     - their schematic netlists included in rnet.toml's [spice]
+   * - tia_amp's gain bench read 0.002 to 1.6
+     - the 1 GOhm bias resistor from X1 to XS fought the 1 GOhm shunt that every node gets, which halved XS
+     - 1 MOhm
+
+VQL at ff_cold and at power-up
+------------------------------
+
+The function and re-arm rows miss at ff_cold because EN rises while RG - RM is still
+0.48 to 0.5 V (fully off is below 0.4 V). VQL rests at 0.715 V and MR's source at
+0.416 V, and each driver event lifts VQL by 0.1 to 0.2 V, which then decays with 3 to 4 ns.
+The attempts below were each run on cycle at ff_cold with --samples 0 (schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Attempt
+     - Result
+     - Reading
+   * - XCQ doubled (70 x 100 um, m = 2)
+     - 2 errors; each kick smaller (+0.13 V at RG's fall) but VQL 0.81 V before it
+     - the recovery is set by the sink's gm, so a larger capacitor only slows it
+   * - XCK from 30 x 30 to 60 x 60 um
+     - 3 errors, MQ and MR overlapped 554 ps
+     - stronger coupling of VQL into the sink's gate overdrives the loop
+   * - PMOS cascodes sending QG's and RGB's falling charge to VSS, as MW1 and MW2 do for RG
+     - 2 errors, VQL within 10 mV of the run without them
+     - VQL also rises when QG rises, so crowbar current in the large final inverters, not gate charge, dominates
+   * - PMOS follower from VQL to VSS, gate on a filtered replica level (about 40 uA standing)
+     - 2 errors, no visible change
+     - its gm at that current is far below what 1.5 pC per event needs in 1 ns
+
+With VDD absent and VDDH at 2.97 V (startup at ss_cold), VQL rises to 0.74 V with VDDH and
+decays over microseconds, because the sink's gate is held near 0.71 V by the diode XMA6
+while the sink's threshold at ss and -40 C is higher. RG follows VQL and RM is at 0.07 V, so
+RG - RM reaches the 0.7 V that counts as MR on. XMA6 at 0.3/20 um instead of 0.3/5 um gave
+the same 2 errors (startup at ss_cold, schematic).

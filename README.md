@@ -86,7 +86,9 @@ The project needs `signoff`, the sign-off tool installed on this kind of machine
 xschem, ngspice 45 and the IHP SG13G2 kit under `PDK_ROOT`. Only a run whose last line is
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`, which is the one list of what is unmet or not built yet (the Verilog-A
-model, the layouts of the TIA and the reset network, and the planted faults among them).
+model and its planted fault among them). Magic draws the three leaves that have a layout,
+so the project also needs Magic and the KLayout Python module (`$PYTHON_EXE`, else
+`python3`).
 
 On a fresh machine:
 
@@ -95,7 +97,8 @@ On a fresh machine:
 | `make main` | netlists the leaves and runs the cycle bench at tt, printing dead time, restore error and static power |
 | `bash .ci/run` | installs what is missing, netlists, runs the measurement tests (`make test`) and `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
-Other targets: `make sim BENCH=cycle CORNER=ss_hot` runs one bench of `signoff/pickup.toml`
+Other targets: `make layout` draws tia_core, tia_amp and rnet into `build/layout/` from
+their scripts, `make sim BENCH=cycle CORNER=ss_hot` runs one bench of `signoff/pickup.toml`
 at one corner, and `make block BENCH=seq_block CORNER=tt` one design-time block bench of
 `benches/design.toml`. Unknown bench or corner names and missing tools stop with an error.
 `make crossings` runs each block's shortest bench at the crossings of the supply,
@@ -107,12 +110,13 @@ temperature and passive ranges (`benches/crossings.toml`, outside CI) and writes
 | Path | Contents |
 |---|---|
 | `xschem/` | the nine leaf schematics (bias, tia_core, tia_amp, cmp, seq, dly, qdrv, rdrv, rnet); tia_core, tia_amp and rnet are drawn as circuits, the other six are still lists of devices joined by labels |
-| `spice/` | hand-written levels above the leaves: `tia.spice`, `pickup.spice` (with estimated wire loads) |
+| `spice/` | hand-written levels above the leaves: `tia.spice`, `pickup.spice` (with estimated wire loads between blocks) |
+| `layout/` | Magic scripts of the drawn leaves (`tia_core.tcl`, `tia_amp.tcl`, `rnet.tcl`), `marks.py` (resistor layers that Magic does not write) and `png.py` (layout pictures) |
 | `benches/` | ngspice decks, their Tcl post scripts and `lib/` (SPAD model, pins, measurement library) |
-| `signoff/` | `pickup.toml`, the locked limits and corners, and `pending` |
+| `signoff/` | `pickup.toml`, one configuration for each drawn leaf (`tia_core.toml`, `tia_amp.toml`, `rnet.toml`), the locked limits and corners, and `pending` |
 | `tests/` | `run.tcl` (measurement tests), `cases/` (the rppd noise deck) and `faults/` (planted faults, applied by signoff to a copy) |
 | `scripts/` | `results.tcl` (results of a run into this file and the datasheet), `plots.tcl` (datasheet plots, needs gnuplot), `crossings.tcl` (crossing table) |
-| `doc/` | design review table, design failures, crossing table, datasheet and its plots |
+| `doc/` | design review table, design failures, crossing table, datasheet, its plots and the layout pictures |
 
 ## Departures from the original circuit
 
@@ -140,6 +144,9 @@ in a 0.18 um high-voltage process. This channel departs from it as follows.
   within 1.5 ns of its avalanche.
 - VQL, the low rail of the HV drivers, is held at VDDH - 2.92 V by a shunt regulator whose
   set point comes from a bandgap cell (npn13G2v) built on VQL.
+- The FB replica (the diode MFR and its resistor) sits in tia_core, in one common-centroid
+  row with M3 and M6, and two dummies at the ends of that row are devices of the
+  schematic (gate and source on VSS, drain on the replica's drain), so that LVS sees them.
 - During the dead time the TIA's feedback node is held at a replica of its idle voltage,
   so the sink keeps carrying its bias current in every phase and the loop restarts from
   its operating point when it is re-enabled.
@@ -154,6 +161,29 @@ in a 0.18 um high-voltage process. This channel departs from it as follows.
   to swing 0.4 V at 1.08 V.
 - Everything runs from 1.2 V core and 3.3 V quench supplies, and the LVDS output driver
   of the reference is left out: DET is a CMOS output.
+
+## Layout
+
+tia_core, tia_amp and rnet are drawn, each by one Magic script in `layout/` that places
+the kit's device generators and draws the straps and port labels. `make layout` writes
+the GDS into `build/layout/`, and no layout file is committed. Every channel bench
+simulates these three leaves from signoff's extraction (capacitance only); the other six
+leaves are still simulated from their schematics, and `spice/tia.spice` keeps estimated
+loads only for the runs between tia_amp, tia_core and the comparator (6 fF on XS, FB, OUT
+and OUTREF).
+
+| Leaf | Area (um2) | Wiring (fF) | Matching | Own row |
+|---|---|---|---|---|
+| tia_core | 6476.7 | 196.4 | M3, M6 and the FB replica in units of three fingers, MFR M3 M6 M3 and its mirror image on one row about one centroid, a dummy at each end; RA and RB as four interleaved rhigh segments each (A B B A A B B A); CC beside CR; a ptap guard ring around each HV cascode | XO to OUT coupling at 20 MHz, at least 0.97 (0.977 to 0.981) |
+| tia_amp | 233.6 | 33.9 | M2 over its enable foot on one 5 um finger width; the diode MP1 beside its copy MP2 with the same fingers | gain from XS to FB at 1 MHz, at least 3.4 at ss_hot (3.885) |
+| rnet | 1012.6 | 108.9 | MR and its dummy with the same 10 um fingers on one 3 um ANODE bus, MD and R beside MR's source, each HV device in its own ptap ring | anode minus VRST 3.5 ns after MR turns on, at most 15 mV (1.0 to 13.4 mV) |
+
+Each leaf's configuration (`signoff/NAME.toml`) passes drc, lvs and its own row at the four
+corners. Areas and wiring are signoff's figures for those runs (commit 0143c9f, extracted);
+the rows' ranges are from the same runs. A planted fault drops one matching dummy from
+`layout/tia_core.tcl` (`tests/faults/layout_dummy.patch`), and lvs catches it.
+
+![tia_core](doc/layout_tia_core.png) ![tia_amp](doc/layout_tia_amp.png) ![rnet](doc/layout_rnet.png)
 
 ## Simulation notes
 
