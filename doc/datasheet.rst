@@ -5,9 +5,10 @@ The channel is a time-resolving active quench circuit for one stacked low-voltag
 An active-shunt-feedback TIA behind sg13_hv cascodes holds the anode at about 0.48 V and
 senses the avalanche current. Its output pair OUT and OUTREF drives a continuous-time
 comparator, and a static CMOS sequencer clamps the TIA, quenches the anode to VDDH, holds
-off, resets the anode onto VRST and re-arms. Every figure below comes from ngspice on the
-schematic netlists of the leaves; no block is drawn yet, and the Verilog-A model is not
-built.
+off, resets the anode onto VRST and re-arms. Every figure below comes from ngspice. The
+TIA (tia_core and tia_amp) and the reset network (rnet) are simulated from their extracted
+layouts (capacitance only), the other six leaves from their schematics, and each row says
+which. The Verilog-A model is not built.
 
 Operating conditions
 --------------------
@@ -242,6 +243,20 @@ The plots are written by ``scripts/plots.tcl`` from the run named above.
 .. image:: cycle_tt.png
 
 .. image:: holdoff_tt.png
+
+Layout
+------
+
+The three drawn leaves, each written by its script in ``layout/`` and pictured by
+``layout/png.py`` from the GDS of ``make layout``. tia_core (6477 um2) holds M3, M6 and
+the FB replica on one common-centroid row with dummies at its ends, RA and RB as
+interleaved segments and CC beside CR; tia_amp takes 234 um2 and rnet 1013 um2.
+
+.. image:: layout_tia_core.png
+
+.. image:: layout_tia_amp.png
+
+.. image:: layout_rnet.png
 
 Notes
 -----
