@@ -33,10 +33,53 @@ proc splice {path begin end text} {
     close $channel
 }
 
-# README: the run's own table
-set table [string trim [slurp [file join $run spec table.md]]]
+# ROW TO BENCH: the about text (or name) of each row and the bench of its figure
+set benches {}
+foreach config {signoff/pickup.limits.toml signoff/pickup.toml} {
+    foreach spec [lrange [split [regsub -all {\[\[spec\]\]} [slurp [file join $root $config]] "\x02"] "\x02"] 1 end] {
+        set spec [lindex [split [regsub -all {\n\[} $spec "\x03"] "\x03"] 0]
+        if {![regexp -line {^name = "([^"]+)"} $spec -> row] || ![regexp -line {^figure = "([^".]+)\.} $spec -> bench]} {
+            puts stderr "error: a row of $config has no name or figure"
+            exit 1
+        }
+        set label $row
+        regexp -line {^about = "([^"]+)"} $spec -> label
+        dict set benches $label $bench
+    }
+}
+
+# the leaves that each bench simulated from their extracted layouts
+proc drawn {run bench} {
+    set cells [lindex [lsort [glob -nocomplain [file join $run spec $bench * cells.spice]]] 0]
+    if {$cells eq ""} {
+        return "not run"
+    }
+    set leaves [regexp -all -inline -line {^\* (\S+), extracted by Magic$} [slurp $cells]]
+    set names {}
+    foreach {line leaf} $leaves { lappend names $leaf }
+    if {$names eq ""} {
+        return "schematic"
+    }
+    return "[join [lsort $names] {, }] extracted, other leaves schematic"
+}
+
+# README: the run's own table, with the netlists of each row's bench
+set lines {}
+foreach line [split [string trim [slurp [file join $run spec table.md]]] \n] {
+    set label [string trim [lindex [split $line |] 1]]
+    if {$label eq "Row"} {
+        lappend lines "$line Netlists |"
+    } elseif {[string match "|---*" $line]} {
+        lappend lines "$line---|"
+    } elseif {[dict exists $benches $label]} {
+        lappend lines "$line [drawn $run [dict get $benches $label]] |"
+    } else {
+        puts stderr "error: row '$label' of table.md is in no configuration"
+        exit 1
+    }
+}
 splice [file join $root README.md] "<!-- results begin -->" "<!-- results end -->" \
-    "Figures from $name, all from the schematic (no block is drawn yet).\n\n$table"
+    "Figures from $name. signoff calls a row 'on the schematic' while any leaf of its bench is a schematic; the last column names the leaves that were simulated from their extracted layouts.\n\n[join $lines \n]"
 
 # DATASHEET: every value by corner, worst of the samples where a row has them
 set corners {tt ss_hot ss_cold ff_cold}
@@ -71,7 +114,7 @@ foreach row $order {
     }
 }
 splice [file join $root doc datasheet.rst] ".. results begin" ".. results end" \
-    "Figures from $name, all from the schematic.\n\n[join $lines \n]\n"
+    "Figures from $name. The channel benches simulate tia_core, tia_amp and rnet from their extracted layouts and the other leaves from their schematics (the README's results table names the netlists of each row).\n\n[join $lines \n]\n"
 # BENCH COST: time points and transient CPU time of each bench at tt (or at the one corner
 # it runs), and the time points of every run of the sign-off, samples included
 set rows [list "| Bench | Corner | Time points | Transient CPU time (s) |" "|---|---|---|---|"]
