@@ -63,7 +63,7 @@ proc gate_riser {xc edge y} {
 # R1 IN ITS OWN CELL
 load rppd_1
 box 0 0 0 0
-rppd_draw [dict merge [rppd_defaults] {w 4 l 2.05 bar 0 guard 0}]
+rppd_draw [dict merge [rppd_defaults] {w 5.5 l 2.05 bar 0 guard 0}]
 
 # DEVICES
 load rnet

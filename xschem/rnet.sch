@@ -32,8 +32,8 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 0 160 0 0 {name=MD l=0.6u w=160u ng=8 m=1 model=s
 C {lab_pin.sym} 20 160 0 1 {name=l2 lab=VSS}
 T {D returns to VSS, so its charge never reaches VRST} -380 200 0 0 0.2 0.2 {}
 T {L 0.6 because RM reaches 2.6 V} -380 220 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 160 0 0 {name=R1 w=4e-6 l=2.05e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {R, 150 ohm, final time constant} 220 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 160 0 0 {name=R1 w=5.5e-6 l=2.05e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {R, 110 ohm, sets the final time constant (2.5 ns settle at tt)} 220 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 -20 0 0 {name=MRD l=0.6u w=90u ng=9 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -20 0 1 {name=l3 lab=VSS}
 T {dummy, takes back the channel charge MR leaves on the anode, sized in simulation} 400 -40 0 0 0.2 0.2 {}
