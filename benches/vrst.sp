@@ -34,15 +34,15 @@ ckill2 xbias2.vra 0 1
 iac2 0 vrst2 dc 0 ac 1
 
 * LOOP GAIN WITH THE ANODE ON VRST
-* The reset network with MR on is taken as 165 ohm (MR and R) in series with the 2.4 pF anode.
+* The reset network with MR on is taken as 125 ohm (MR and R) in series with the 2.4 pF anode.
 ibias3 vdd ibias3 10u
 xbias3 ibias3 nb3 pb3 vcas3 vrst3 fbrep3 pt3 0 vddh vdd vddh 0 bias
-rreset3 vrst3 anode3 165
+rreset3 vrst3 anode3 125
 canode3 anode3 0 2.4p
 iac3 0 vrst3 dc 0 ac 1
 ibias4 vdd ibias4 10u
 xbias4 ibias4 nb4 pb4 vcas4 vrst4 fbrep4 pt4 0 vddh vdd vddh 0 bias
-rreset4 vrst4 anode4 165
+rreset4 vrst4 anode4 125
 canode4 anode4 0 2.4p
 ckill4 xbias4.vra 0 1
 iac4 0 vrst4 dc 0 ac 1
