@@ -35,8 +35,8 @@ Findings of the first review
        60 mV below it, and D carries the large swing to VSS. VRST is held by a local loop
        around a replica of the TIA input device (see S4).
      - rows reset_settle_tt and reset_settle (rnet_settle), restore_error (cycle, 20
-       samples). State: restore error met (at most 51 mV), settling met at 3.5 ns at every
-       corner, missed at 2.5 ns at tt (20 mV against 15 mV, listed as pending).
+       samples). State: settling met at 3.5 ns at every corner and, with R at 110 ohm
+       instead of 150 ohm, at 2.5 ns at tt (7.7 mV on the drawn network, rnet_settle at tt).
    * - R2
      - EN held FB at VSS, so M3 was off during the dead time, I_B charged the anode after
        MR opened and DETC fired at every re-arm.
