@@ -70,7 +70,7 @@ signoff: netlist layout
 CROSSINGS := ss_cold_high,ff_hot_low,ff_hot_high,tt_hot,ss_cold_fast_passives,ff_cold_slow_passives
 CROSSING_BENCHES := rin loop cmp_sweep rnet_settle vrst seq_block hvdrv cycle
 
-crossings: netlist
+crossings: netlist layout
 	-signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 5 --out build/crossings
 	tclsh scripts/crossings.tcl build/crossings doc/crossings.rst "the run of commit $$(git rev-parse --short HEAD) on $$(date +%Y-%m-%d)"
 
