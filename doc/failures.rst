@@ -373,8 +373,48 @@ The attempts below were each run on cycle at ff_cold with --samples 0 (schematic
      - 2 errors, no visible change
      - its gm at that current is far below what 1.5 pC per event needs in 1 ns
 
+A second pass split VQL's return with a 0 V source on each device in a copy of the netlist
+(cycle at ff_cold). The charge into VQL is about 2.0 pC when QG falls (XMD6 1.4 pC), 3.1 pC
+when QG rises (qdrv's XMZ1 1.5 pC, rdrv's XMX4 0.7 pC and XMC2 0.55 pC), 1.5 pC when RG rises
+and 3.7 pC when RG falls (XMX6 1.3 pC, rdrv's XMZ1 1.1 pC and XMZ3 0.9 pC). Gate charge of
+the next stages dominates, and crowbar current is the smaller part. The sink's gate follows
+VQL only through XCK and then settles at the error amplifier's microamp current, so the
+recovery takes 3 to 4 ns whatever is added around it. VQL when EN rises, against 0.91 V
+without a change:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Attempt
+     - VQL at EN
+     - Reading
+   * - break-before-make: a series PMOS gated by YB on rdrv's X1 and X3 and on qdrv's X1
+     - 0.891 V
+     - crowbar charge about 0.4 pC less per edge
+   * - XRA5 twice as wide, so the sink idles at twice the current
+     - 0.884 V
+     - not enough
+   * - PMOS follower clamp at 9 uA standing, then with a x20 NMOS mirror into a shunt
+     - 0.905 V, 0.894 V
+     - not enough
+   * - XMA7 and XCK three times larger
+     - about 1.0 V
+     - worse
+   * - XCQ, XRA5 and XCK each twice as large
+     - 0.928 V
+     - kicks halved, but VQL 0.80 V before the photon
+
+What is missing is a fast local loop between VQL and the sink's gate with more gain than
+XCK, which is a change of the regulator's architecture and was not built.
+
 With VDD absent and VDDH at 2.97 V (startup at ss_cold), VQL rises to 0.74 V with VDDH and
 decays over microseconds, because the sink's gate is held near 0.71 V by the diode XMA6
 while the sink's threshold at ss and -40 C is higher. RG follows VQL and RM is at 0.07 V, so
 RG - RM reaches the 0.7 V that counts as MR on. XMA6 at 0.3/20 um instead of 0.3/5 um gave
-the same 2 errors (startup at ss_cold, schematic).
+the same 2 errors (startup at ss_cold, schematic), and 200 kOhm under XMA6 changed nothing,
+so XMA6 does not hold the sink's gate. The error amplifier's output devices at four times
+their width (XMA4 8 um, XMA5 16 um) let VQL reach its 0.05 V target by about 0.8 us instead
+of staying near 0.35 V, but the 0.735 V peak at 0.2 us remained, and MQ and MR still
+overlapped for 12.2 ns after VDD arrived with VQL already settled, so that change was not
+kept.
