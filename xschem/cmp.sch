@@ -94,14 +94,14 @@ C {lab_pin.sym} 280 990 0 0 {name=l46 lab=VCN}
 C {lab_pin.sym} 320 1020 0 1 {name=l47 lab=D2}
 C {lab_pin.sym} 320 990 0 1 {name=l48 lab=VSS}
 T {matched to MC1} 260 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 990 0 0 {name=MP1 l=0.4u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 990 0 0 {name=MP1 l=0.2u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 960 0 1 {name=l49 lab=VDD}
 C {lab_pin.sym} 580 990 0 0 {name=l50 lab=PD}
 C {lab_pin.sym} 620 1020 0 1 {name=l51 lab=PD}
 C {lab_pin.sym} 620 990 0 1 {name=l52 lab=VDD}
-T {L 0.4 um with the MI1N width centres} 560 1040 0 0 0.2 0.2 {}
-T {the offset from Y tripping away from PD} 560 1060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 990 0 0 {name=MP2 l=0.4u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {L 0.2 um: at 0.4 um the PD pole} 560 1040 0 0 0.2 0.2 {}
+T {cost 0.1 ns at ss_hot} 560 1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 990 0 0 {name=MP2 l=0.2u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 960 0 1 {name=l53 lab=VDD}
 C {lab_pin.sym} 880 990 0 0 {name=l54 lab=PD}
 C {lab_pin.sym} 920 1020 0 1 {name=l55 lab=Y}
@@ -116,13 +116,13 @@ C {lab_pin.sym} 20 1320 0 1 {name=l60 lab=VSS}
 T {keeps idle Y, and so D1, near its level.} -40 1370 0 0 0.2 0.2 {}
 T {Its leakage at the Z trip is an offset} -40 1390 0 0 0.2 0.2 {}
 T {at 125 C, so it is no wider.} -40 1410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1320 0 0 {name=MI1N l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1320 0 0 {name=MI1N l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 1290 0 1 {name=l61 lab=Z}
 C {lab_pin.sym} 280 1320 0 0 {name=l62 lab=Y}
 C {lab_pin.sym} 320 1350 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 320 1320 0 1 {name=l64 lab=VSS}
-T {strong pull-down, trip 0.1 to 0.2 V} 260 1370 0 0 0.2 0.2 {}
-T {above PD at the slow corners} 260 1390 0 0 0.2 0.2 {}
+T {strong pull-down, so Z falls} 260 1370 0 0 0.2 0.2 {}
+T {early in the Y swing} 260 1390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 1320 0 0 {name=MI1P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 1290 0 1 {name=l65 lab=VDD}
 C {lab_pin.sym} 580 1320 0 0 {name=l66 lab=Y}
@@ -134,8 +134,8 @@ C {lab_pin.sym} 920 1290 0 1 {name=l69 lab=DETC}
 C {lab_pin.sym} 880 1320 0 0 {name=l70 lab=Z}
 C {lab_pin.sym} 920 1350 0 1 {name=l71 lab=VSS}
 C {lab_pin.sym} 920 1320 0 1 {name=l72 lab=VSS}
-T {drives seq and 20 fF} 860 1370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1320 0 0 {name=MI2P l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {DETC carries five gates in seq} 860 1370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1320 0 0 {name=MI2P l=0.13u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1290 0 1 {name=l73 lab=VDD}
 C {lab_pin.sym} 1180 1320 0 0 {name=l74 lab=Z}
 C {lab_pin.sym} 1220 1350 0 1 {name=l75 lab=DETC}
