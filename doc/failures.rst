@@ -418,3 +418,39 @@ their width (XMA4 8 um, XMA5 16 um) let VQL reach its 0.05 V target by about 0.8
 of staying near 0.35 V, but the 0.735 V peak at 0.2 us remained, and MQ and MR still
 overlapped for 12.2 ns after VDD arrived with VQL already settled, so that change was not
 kept.
+
+Delay margin at ss_hot
+----------------------
+
+The step bench at ss_hot gave 1.479 ns against the project's 1.35 ns once the TIA was drawn.
+The TIA reaches the trip point 648 ps after the step; the comparator's first stage took
+530 ps after that, Z to DETC 132 ps, DETC to DETB 78 ps and DETB to DET 92 ps (schematic
+comparator and sequencer, extracted TIA, --samples 0). A comparator-only deck driven by the
+ss_hot step's OUT and OUTREF and loaded like DETC, outside the repository, matched the step
+bench within 3 ps and was used for the trials marked "comparator deck".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - first stage 530 ps after the crossing
+     - the mirror's PD node at L 0.4 um (about 100 fF of gate) delayed MP2 by about 150 ps, and Z and DETC had weak drivers
+     - mirror 6u/0.2u, MI1N 4 um, MI2P 10 um: 1.317 ns
+   * - DETC to DET 210 ps
+     - DETC carried about 16 um of PMOS gate in five sequencer gates that only need to rise while ARMED is low, where ARMED's PMOS already pulls them up
+     - 1 um PMOS on DETC in those gates, DETB stack 8 um, DET inverter 4/8 um: 1.283 ns
+   * - tail current 300 uA with 150 uA sinks, 211 ps slower (comparator deck)
+     - the pair's current exceeded the sinks
+     - kept at 200 uA (300 uA with 225 uA sinks gained only 25 ps for 160 uA)
+   * - a weak long-channel MI1P for a lower trip level gained nothing (comparator deck)
+     - Z falls only as MI1N's current grows with Y
+     - dropped
+   * - the Y clamp raised by 0.1 V gained 70 ps but gave 28 mV of offset at ss_hot (comparator deck)
+     - the clamp leaks at the trip point
+     - dropped
+   * - comparator offset sigma from 2.68 to 3.08 mV (rin at tt, 20 samples)
+     - the shorter mirror trades matching area for speed
+     - accepted: the trip error over 20 samples stays within -9.8 to +8.3 mV against 15 mV
