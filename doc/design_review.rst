@@ -193,9 +193,11 @@ Review of the first cut
      - Delay margin: 1.439 ns at ss_hot against 1.5 ns with no wire load inside the TIA.
      - serious
      - Estimated wire loads on XS, FB, X1, XK, XO, OUT and OUTREF (spice/tia.spice,
-       tia_wires), also in the loop and rin benches. The comparator was made faster at
-       ss_cold but not at ss_hot.
-     - row delay_margin (step, 1.35 ns at every corner). State: missed, see signoff/pending.
+       tia_wires), also in the loop and rin benches, until the TIA was drawn and extracted.
+       The comparator's mirror was shortened and its drivers widened, and DETC's load in the
+       sequencer was cut.
+     - row delay_margin (step, 1.35 ns at every corner). State: met with the drawn TIA,
+       1.283 ns at ss_hot (step, --samples 0, extracted TIA).
    * - C3
      - Restore error read while the anode still moved; the anode sat 83 to 103 mV below idle
        until EN rose.
