@@ -185,6 +185,19 @@ the rows' ranges are from the same runs. A planted fault drops one matching dumm
 
 ![tia_core](doc/layout_tia_core.png) ![tia_amp](doc/layout_tia_amp.png) ![rnet](doc/layout_rnet.png)
 
+## Planted faults
+
+Each fault is a patch under `tests/faults/` that signoff applies to a copy of the project
+before it reruns the row named here; the fault counts as caught when that row fails in the
+copy and passes without it.
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| I_B mirror ratio slipped in the TIA | `ib_mirror.patch` | rin_1mhz |
+| EN released at the end of the hold-off instead of after the reset | `en_release.patch` | function_vth50_samples, the photon cycle at tt over 20 samples (5 wrong outcomes at a 50 mV threshold with it); the function row itself fails at ff_cold without the fault |
+| a matching dummy dropped from the tia_core layout script | `layout_dummy.patch` | lvs of `signoff/tia_core.toml` |
+| M6 width halved, caught by the model's own delay row | not built | listed in `signoff/pending` |
+
 ## Simulation notes
 
 Every bench runs with `.option method=gear reltol=1e-4 rshunt=1e9`. The 1 GOhm shunt from
