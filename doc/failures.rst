@@ -454,3 +454,9 @@ bench within 3 ps and was used for the trials marked "comparator deck".
    * - comparator offset sigma from 2.68 to 3.08 mV (rin at tt, 20 samples)
      - the shorter mirror trades matching area for speed
      - accepted: the trip error over 20 samples stays within -9.8 to +8.3 mV against 15 mV
+
+The crossings rerun after these changes found the comparator's trip error over 50 to
+400 mV at 12.0 mV (tt, 125 C) and 16.2 to 16.7 mV (ff, 125 C) against 10 mV, where the
+earlier comparator gave at most 6.3 mV: the L 0.2 um mirror roughly doubles the systematic
+offset when hot. It is listed in signoff/pending; an L 0.3 um mirror halves the speed gain
+(about 40 ps, comparator deck) and was not tried at the crossings.
