@@ -419,6 +419,15 @@ of staying near 0.35 V, but the 0.735 V peak at 0.2 us remained, and MQ and MR s
 overlapped for 12.2 ns after VDD arrived with VQL already settled, so that change was not
 kept.
 
+The overlap was then found not to be at VDD's arrival at all. In the ss_cold run it falls
+between 0.196 and 0.210 us with VDD still absent, the same window in which RG - RM passes
+0.7 V while MQ is on as intended. The cause is RA5, whose idle pull-up keeps charging VQL
+while VDDH rises and before the bandgap core regulates. MA10, a 2/0.5 um HV PMOS in series
+with RA5 and gated by VDDOKB, switches that pull-up off while VDD is absent: VQL then peaks
+at 0.488 V, RG - RM at 0.484 V, and startup at ss_cold and ss_hot gives 0 errors (startup,
+--samples 0, drawn TIA and reset network). At ff_cold with VDD absent VDDH - VQL now peaks
+at 3.10 V instead of 3.02 V, inside 3.3 V.
+
 Delay margin at ss_hot
 ----------------------
 
