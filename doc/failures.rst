@@ -425,8 +425,11 @@ between 0.196 and 0.210 us with VDD still absent, the same window in which RG - 
 while VDDH rises and before the bandgap core regulates. MA10, a 2/0.5 um HV PMOS in series
 with RA5 and gated by VDDOKB, switches that pull-up off while VDD is absent: VQL then peaks
 at 0.488 V, RG - RM at 0.484 V, and startup at ss_cold and ss_hot gives 0 errors (startup,
---samples 0, drawn TIA and reset network). At ff_cold with VDD absent VDDH - VQL now peaks
-at 3.10 V instead of 3.02 V, inside 3.3 V.
+--samples 0, drawn TIA and reset network). At ff_cold with VDD absent VDDH - VQL peaks at
+3.10 V instead of 3.02 V, inside 3.3 V. In the CI run of commit 7104158, however, the step
+bench's operating point failed at ss_cold and ff_cold with MA10 in place ("timestep too
+small"), while a step run at ss_cold without it got past the operating point, so MA10 was
+taken out again and the startup row stays open.
 
 Delay margin at ss_hot
 ----------------------

@@ -143,9 +143,7 @@ in a 0.18 um high-voltage process. This channel departs from it as follows.
   quenched again and the hold-off restarts, with no DET edge, so every DET edge comes
   within 1.5 ns of its avalanche.
 - VQL, the low rail of the HV drivers, is held at VDDH - 2.92 V by a shunt regulator whose
-  set point comes from a bandgap cell (npn13G2v) built on VQL. Its idle pull-up from VDDH
-  is switched off while VDD is absent, so that VQL stays below MR's turn-on level while
-  VDDH rises.
+  set point comes from a bandgap cell (npn13G2v) built on VQL.
 - The FB replica (the diode MFR and its resistor) sits in tia_core, in one common-centroid
   row with M3 and M6, and two dummies at the ends of that row are devices of the
   schematic (gate and source on VSS, drain on the replica's drain), so that LVS sees them.
