@@ -59,7 +59,7 @@ Results
 -------
 
 .. results begin
-Figures from the signoff run of `bash .ci/run` in a fresh clone of commit c23a08d (2026-12-21), all from the schematic.
+Figures from the spec check of `bash .ci/run` in a fresh clone of commit 7104158 (2026-12-21). The channel benches simulate tia_core, tia_amp and rnet from their extracted layouts and the other leaves from their schematics (the README's results table names the netlists of each row).
 
 .. list-table::
    :header-rows: 1
@@ -72,43 +72,31 @@ Figures from the signoff run of `bash .ci/run` in a fresh clone of commit c23a08
      - ff_cold
    * - rin_1mhz
      - ohm
-     - 93.01
+     - 92.99
      - 132.6
-     - 95.01
-     - 70.81
+     - 95
+     - 70.79
    * - phase_margin
      - deg
-     - 62.93
-     - 67.05
-     - 63.58
-     - 60.06
-   * - delay
-     - ns
-     - 1.166
-     - 1.45
-     - 1.315
-     - 1.009
-   * - jitter
-     - ps
-     - 6.121
-     - 6.568
-     - 5.195
-     - 6.027
+     - 64.77
+     - 68.53
+     - 65.38
+     - 62.15
    * - dead_time
      - ns
-     - 10.62
-     - 14.07
-     - 14.22
-     - 8.202
+     - 10.53
+     - 13.95
+     - 14.1
+     - 8.134
    * - restore_error
      - mV
-     - 91.2 (worst sample)
+     - 82.11 (worst sample)
      - not run
      - not run
      - not run
    * - static_power
      - mW
-     - 3.279
+     - 3.247
      - not run
      - not run
      - not run
@@ -127,8 +115,8 @@ Figures from the signoff run of `bash .ci/run` in a fresh clone of commit c23a08
    * - startup
      - 
      - 0
-     - 1
-     - 2
+     - 0
+     - 0
      - 1
    * - rate_50mcps
      - 
@@ -144,91 +132,85 @@ Figures from the signoff run of `bash .ci/run` in a fresh clone of commit c23a08
      - 2
    * - reset_settle_tt
      - mV
-     - 20.16
+     - 7.745
      - not run
      - not run
      - not run
    * - reset_settle
      - mV
-     - 3.278
-     - 11.81
-     - 5.331
-     - 0.8493
+     - 0.5689
+     - 4.5
+     - 1.301
+     - 0.08395
    * - cmp_trip_ss_cold
      - mV
      - not run
      - not run
-     - 1.7
+     - 2.735
      - not run
    * - cmp_delay_ss_cold
      - ns
      - not run
      - not run
-     - 0.8224
+     - 0.7009
      - not run
    * - function_vth50_samples
      - 
-     - 0 (worst sample)
+     - 2 (worst sample)
      - not run
      - not run
      - not run
    * - vrst_phase_margin
      - deg
-     - 61.65
-     - 71.09
+     - 61.66
+     - 71.1
      - 60.04
-     - 53.66
+     - 53.67
    * - vrst_phase_margin_loaded
      - deg
-     - 63.32
-     - 71.32
-     - 61.53
-     - 56.64
+     - 62.18
+     - 70.45
+     - 60.3
+     - 55.6
    * - vrst_level
      - mV
-     - 46.1
-     - 53.73
-     - 40.58
-     - 44.02
+     - 46.13
+     - 53.75
+     - 40.6
+     - 44.05
    * - vrst_recovery
      - mV
-     - 0.7806
-     - 0.8096
-     - 0.2108
-     - 0.3701
+     - 0.7787
+     - 0.8094
+     - 0.2105
+     - 0.3676
    * - vql_phase_margin
      - deg
-     - 88.29
-     - 148.5
-     - 115.7
-     - 88.56
+     - 88.26
+     - 147.1
+     - 115.9
+     - 88.55
    * - trip_error_samples
      - mV
-     - 9.935 (worst sample)
+     - -9.775 (worst sample)
      - not run
      - not run
      - not run
    * - delay_ss_hot_samples
      - ns
      - not run
-     - 1.656 (worst sample)
+     - 1.459 (worst sample)
      - not run
      - not run
    * - jitter_ss_hot_samples
      - ps
      - not run
-     - 7.743 (worst sample)
+     - 8.592 (worst sample)
      - not run
      - not run
-   * - delay_margin
-     - ns
-     - 1.166
-     - 1.45
-     - 1.315
-     - 1.009
    * - threshold_samples
      - mV
-     - 131.5 (worst sample)
+     - 125 (worst sample)
      - not run
      - not run
      - not run

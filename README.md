@@ -46,38 +46,38 @@ Ghioni and Rech (see the departures below).
 ## Results
 
 <!-- results begin -->
-Figures from the signoff run of `bash .ci/run` in a fresh clone of commit c23a08d (2026-12-21), all from the schematic (no block is drawn yet).
+Figures from the spec check of `bash .ci/run` in a fresh clone of commit 7104158 (2026-12-21). signoff calls a row 'on the schematic' while any leaf of its bench is a schematic; the last column names the leaves that were simulated from their extracted layouts.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Input resistance at 1 MHz, 2 pF anode | at most 150 | 132.63 | ohm | ss_hot | 70.806 | 132.63 | met on the schematic |
-| TIA loop phase margin, 2 pF anode | at least 50 | 60.062 | deg | ff_cold | 60.062 | 67.047 | met on the schematic |
-| Delay from a 100 uA step (200 ps rise) to DET, 100 mV threshold | at most 1.5 | 1.45 | ns | ss_hot | 1.009 | 1.45 | met on the schematic |
-| Electronic jitter estimate (rms noise over slope at a 100 mV threshold), 100 uA step | at most 20 | 6.568 | ps | ss_hot | 5.195 | 6.568 | met on the schematic |
-| Dead time at minimum hold-off, 1 mA avalanche | at most 15 | 14.22 | ns | ss_cold | 8.202 | 14.22 | met on the schematic |
-| Anode restore error before trim, 20 mismatch samples | at most 150 | 91.2 | mV | tt sample 13 | 60.12 | 91.2 | met on the schematic |
-| Static power from VDD and VDDH | at most 4 | 3.279 | mW | tt | 3.279 | 3.279 | met on the schematic |
-| Photon cycle: detect, quench, reset, re-arm, detect again (wrong outcomes) | at most 0 | 2 |  | ff_cold | 0 | 2 | missed on the schematic |
-| Photon train over every mode and trim code (wrong outcomes) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Power-up in both supply orders, then arm and detect (wrong outcomes) | at most 0 | 2 |  | ss_cold | 0 | 2 | missed on the schematic |
-| Model delay against the transistor circuit, 100 uA step, 100 mV threshold | at most 100 |  | ps |  |  |  | not measured |
-| Photons at 50 Mcps sustained without a missed restore (missed restores) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic (stretch) |
-| Photons across hold-off, reset, settle and re-arm: late, blind or missed DET edges, unquenched avalanches, no re-arm (wrong outcomes) | at most 0 | 2 |  | ff_cold | 0 | 2 | missed on the schematic |
-| Reset network alone: anode minus VRST 2.5 ns after MR turns on | at most 15 | 20.155 | mV | tt | 20.155 | 20.155 | missed on the schematic |
-| Reset network alone: anode minus VRST 3.5 ns after MR turns on | at most 15 | 11.811 | mV | ss_hot | 0.8493 | 11.811 | met on the schematic |
-| Comparator trip error over thresholds of 50 to 400 mV, 1.08 V and -40 C | at most 10 | 1.7003 | mV | ss_cold | 1.7003 | 1.7003 | met on the schematic |
-| Comparator delay at 50 mV overdrive, 1.08 V and -40 C | at most 0.5 | 0.82236 | ns | ss_cold | 0.73894 | 0.82236 | missed on the schematic |
-| Photon cycle at the lowest threshold, 50 mV, over 20 mismatch samples (wrong outcomes) | at most 0 | 0 |  | tt vth=0.05 sample 1 | 0 | 0 | met on the schematic |
-| VRST regulator loop phase margin, reset network off | at least 50 | 53.663 | deg | ff_cold | 53.663 | 71.091 | met on the schematic |
-| VRST regulator loop phase margin, reset network on (165 ohm and 2.4 pF) | at least 50 | 56.636 | deg | ff_cold | 56.636 | 71.317 | met on the schematic |
-| VRST below the idle anode | at least 30, at most 60 | 53.727 | mV | ss_hot | 40.577 | 53.727 | met on the schematic |
-| VRST shift 2.5 ns after a reset charge of 1 or 4.6 pC | at most 5 | 0.8096 | mV | ss_hot | 0.2108 | 0.8096 | met on the schematic |
-| VQL regulator loop phase margin, ARM low | at least 50 | 88.292 | deg | tt | 88.292 | 148.53 | met on the schematic |
-| Trip error at a 100 mV threshold, 20 mismatch samples (front end and comparator) | at least -15, at most 15 | 9.9353 | mV | tt sample 7 | -6.7595 | 9.9353 | met on the schematic |
-| Delay from a 100 uA step to DET at ss_hot, 20 mismatch samples | at most 1.5 | 1.656 | ns | ss_hot sample 3 | 1.304 | 1.656 | missed on the schematic |
-| Jitter estimate at ss_hot, 20 mismatch samples | at most 20 | 7.743 | ps | ss_hot sample 3 | 5.66 | 7.743 | met on the schematic |
-| Delay from a 100 uA step to DET with the TIA's estimated wire loads, 150 ps inside the limit | at most 1.35 | 1.45 | ns | ss_hot | 1.009 | 1.45 | missed on the schematic |
-| Threshold met by each photon of the cycle bench at a 100 mV setting (OUT - OUTREF just before it), 20 mismatch samples | at least 85, at most 115 | 131.5 | mV | tt sample 3 | 70 | 131.5 | missed on the schematic |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlists |
+|---|---|---|---|---|---|---|---|---|
+| Input resistance at 1 MHz, 2 pF anode | at most 150 | 132.63 | ohm | ss_hot | 70.785 | 132.63 | met on the schematic | tia_amp, tia_core extracted, other leaves schematic |
+| TIA loop phase margin, 2 pF anode | at least 50 | 62.147 | deg | ff_cold | 62.147 | 68.533 | met on the schematic | tia_amp, tia_core extracted, other leaves schematic |
+| Delay from a 100 uA step (200 ps rise) to DET, 100 mV threshold | at most 1.5 |  | ns |  |  |  | not measured | rnet, tia_amp, tia_core extracted, other leaves schematic |
+| Electronic jitter estimate (rms noise over slope at a 100 mV threshold), 100 uA step | at most 20 |  | ps |  |  |  | not measured | rnet, tia_amp, tia_core extracted, other leaves schematic |
+| Dead time at minimum hold-off, 1 mA avalanche | at most 15 | 14.1 | ns | ss_cold | 8.134 | 14.1 | met on the schematic | rnet, tia_amp, tia_core extracted, other leaves schematic |
+| Anode restore error before trim, 20 mismatch samples | at most 150 | 82.11 | mV | tt sample 5 | 45.89 | 82.11 | met on the schematic | rnet, tia_amp, tia_core extracted, other leaves schematic |
+| Static power from VDD and VDDH | at most 4 | 3.247 | mW | tt | 3.247 | 3.247 | met on the schematic | rnet, tia_amp, tia_core extracted, other leaves schematic |
+| Photon cycle: detect, quench, reset, re-arm, detect again (wrong outcomes) | at most 0 | 2 |  | ff_cold | 0 | 2 | missed on the schematic | rnet, tia_amp, tia_core extracted, other leaves schematic |
+| Photon train over every mode and trim code (wrong outcomes) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | rnet, tia_amp, tia_core extracted, other leaves schematic |
+| Power-up in both supply orders, then arm and detect (wrong outcomes) | at most 0 | 1 |  | ff_cold | 0 | 1 | missed on the schematic | rnet, tia_amp, tia_core extracted, other leaves schematic |
+| Model delay against the transistor circuit, 100 uA step, 100 mV threshold | at most 100 |  | ps |  |  |  | not measured | not run |
+| Photons at 50 Mcps sustained without a missed restore (missed restores) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic (stretch) | rnet, tia_amp, tia_core extracted, other leaves schematic |
+| Photons across hold-off, reset, settle and re-arm: late, blind or missed DET edges, unquenched avalanches, no re-arm (wrong outcomes) | at most 0 | 2 |  | ff_cold | 0 | 2 | missed on the schematic | rnet, tia_amp, tia_core extracted, other leaves schematic |
+| Reset network alone: anode minus VRST 2.5 ns after MR turns on | at most 15 | 7.7449 | mV | tt | 7.7449 | 7.7449 | met on the schematic | rnet extracted, other leaves schematic |
+| Reset network alone: anode minus VRST 3.5 ns after MR turns on | at most 15 | 4.5003 | mV | ss_hot | 0.083947 | 4.5003 | met on the schematic | rnet extracted, other leaves schematic |
+| Comparator trip error over thresholds of 50 to 400 mV, 1.08 V and -40 C | at most 10 | 2.7353 | mV | ss_cold | 2.7353 | 2.7353 | met on the schematic | tia_amp, tia_core extracted, other leaves schematic |
+| Comparator delay at 50 mV overdrive, 1.08 V and -40 C | at most 0.5 | 0.70094 | ns | ss_cold | 0.6588 | 0.70094 | missed on the schematic | tia_amp, tia_core extracted, other leaves schematic |
+| Photon cycle at the lowest threshold, 50 mV, over 20 mismatch samples (wrong outcomes) | at most 0 | 2 |  | tt vth=0.05 sample 3 | 0 | 2 | missed on the schematic | rnet, tia_amp, tia_core extracted, other leaves schematic |
+| VRST regulator loop phase margin, reset network off | at least 50 | 53.668 | deg | ff_cold | 53.668 | 71.1 | met on the schematic | tia_amp, tia_core extracted, other leaves schematic |
+| VRST regulator loop phase margin, reset network on (125 ohm and 2.4 pF) | at least 50 | 55.601 | deg | ff_cold | 55.601 | 70.45 | met on the schematic | tia_amp, tia_core extracted, other leaves schematic |
+| VRST below the idle anode | at least 30, at most 60 | 53.754 | mV | ss_hot | 40.599 | 53.754 | met on the schematic | tia_amp, tia_core extracted, other leaves schematic |
+| VRST shift 2.5 ns after a reset charge of 1 or 4.6 pC | at most 5 | 0.8094 | mV | ss_hot | 0.2105 | 0.8094 | met on the schematic | tia_amp, tia_core extracted, other leaves schematic |
+| VQL regulator loop phase margin, ARM low | at least 50 | 88.258 | deg | tt | 88.258 | 147.08 | met on the schematic | schematic |
+| Trip error at a 100 mV threshold, 20 mismatch samples (front end and comparator) | at least -15, at most 15 | -9.7753 | mV | tt sample 11 | -9.7753 | 8.3095 | met on the schematic | tia_amp, tia_core extracted, other leaves schematic |
+| Delay from a 100 uA step to DET at ss_hot, 20 mismatch samples | at most 1.5 | 1.459 | ns | ss_hot sample 16 | 1.131 | 1.459 | met on the schematic | rnet, tia_amp, tia_core extracted, other leaves schematic |
+| Jitter estimate at ss_hot, 20 mismatch samples | at most 20 | 8.592 | ps | ss_hot sample 16 | 6.19 | 8.592 | met on the schematic | rnet, tia_amp, tia_core extracted, other leaves schematic |
+| Delay from a 100 uA step to DET with the drawn TIA, 150 ps inside the limit | at most 1.35 |  | ns |  |  |  | not measured | rnet, tia_amp, tia_core extracted, other leaves schematic |
+| Threshold met by each photon of the cycle bench at a 100 mV setting (OUT - OUTREF just before it), 20 mismatch samples | at least 85, at most 115 | 64.07 | mV | tt sample 3 | 64.07 | 125 | missed on the schematic | rnet, tia_amp, tia_core extracted, other leaves schematic |
 <!-- results end -->
 
 ## Use
@@ -221,30 +221,33 @@ that its latches do not enter the noise operating point. The copy carries MQ's d
 Cost of each bench (time points counted by ngspice, CPU time of the transient):
 
 <!-- cost begin -->
-Benches in the signoff run of `bash .ci/run` in a fresh clone of commit c23a08d (2026-12-21):
+Benches in the spec check of `bash .ci/run` in a fresh clone of commit 7104158 (2026-12-21):
 
 | Bench | Corner | Time points | Transient CPU time (s) |
 |---|---|---|---|
-| cmp_sweep | ss_cold | 2514 | 19.1 |
-| cycle | tt | 7979 | 150.6 |
+| cmp_sweep | ss_cold | 2514 | 42.7 |
+| cycle | tt | 7930 | 197.4 |
 | loop | tt | AC, DC or noise only |  |
-| rate | tt | 22187 | 443.7 |
-| rearm | tt | 15477 | 320.3 |
+| rate | tt | 22113 | 493.4 |
+| rearm | tt | 15347 | 405.0 |
 | rin | tt | AC, DC or noise only |  |
 | rnet_settle | tt | not counted (no rusage line in the deck) |  |
-| startup | tt | 34097 | 632.6 |
-| step | tt | 2217 | 51.0 |
-| train | tt | 33491 | 722.8 |
+| startup | tt | 33956 | 688.0 |
+| step | tt | 2213 | 82.3 |
+| train | tt | 33238 | 847.4 |
 | vql | tt | not counted (no rusage line in the deck) |  |
 | vrst | tt | not counted (no rusage line in the deck) |  |
-| every counted run of the sign-off (82 runs) | | 717796 | |
+| every counted run of the sign-off (82 runs) | | 715754 | |
 <!-- cost end -->
 
 The plan's budget is under one million time points in all and about 15 minutes of CI on
-8 cores. The CI run named above took 2681 s of wall time on 8 cores, and ended SIGNOFF
-FAIL only because the planted EN-release fault could not be counted while the function row
-fails at ff_cold without it; that fault is now listed in `signoff/pending`, which the run
-did not yet have. With it the faults check should end open; a rerun of that check alone
-(`signoff run signoff/pickup.toml --only faults`) on the current commit had not finished
-when this was written, and the full CI was not rerun. The mismatch
-rows run 80 cycle and 20 step transients, which is most of the time.
+8 cores. In the run named above the spec check alone took 3497 s on 8 cores, longer than the
+2681 s of the whole CI of commit c23a08d, because the extracted leaves carry their wiring
+capacitance into every channel transient; the mismatch rows run 80 cycle and 20 step
+transients, which is most of the time. That run reached the faults check but had not ended
+when this was written. Its spec check failed on two rows that were not yet in
+`signoff/pending`: the step bench's operating point at ss_cold and ff_cold, which failed
+with the VQL pull-up switch MA10 and was mended by taking MA10 out again (step then gave
+1.173 ns at ss_cold and 0.898 ns at ff_cold, --samples 0, on commit 968311a), and the photon
+cycle at 50 mV in 2 of 20 samples, now listed. The full CI was not rerun after those two
+changes.
