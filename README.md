@@ -249,5 +249,5 @@ when this was written. Its spec check failed on two rows that were not yet in
 `signoff/pending`: the step bench's operating point at ss_cold and ff_cold, which failed
 with the VQL pull-up switch MA10 and was mended by taking MA10 out again (step then gave
 1.173 ns at ss_cold and 0.898 ns at ff_cold, --samples 0, on commit 968311a; without MA10 the startup row misses at ss_cold again, as listed), and the photon
-cycle at 50 mV in 2 of 20 samples, now listed (sample 3 gives the same 2 errors without MA10, so the shorter comparator mirror is the cause). The full CI was not rerun after those two
+cycle at 50 mV in 2 of 20 samples, now listed (sample 3 gives the same 2 errors without MA10; the shorter comparator mirror is the likely cause). The full CI was not rerun after those two
 changes.
