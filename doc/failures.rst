@@ -344,6 +344,9 @@ with the kit's KLayout DRC deck and signoff's LVS.
    * - tia_amp's gain bench read 0.002 to 1.6
      - the 1 GOhm bias resistor from X1 to XS fought the 1 GOhm shunt that every node gets, which halved XS
      - 1 MOhm
+   * - the planted I_B fault no longer failed rin_1mhz once the TIA was drawn (CI run of bcc087a)
+     - the patch changed MIB in the schematic only, and the channel benches simulate the extracted layout, which kept 15 fingers
+     - the patch changes the layout script alike (5 fingers); rin at ss_hot then 177.5 ohm with the fault
 
 VQL at ff_cold and at power-up
 ------------------------------
