@@ -259,5 +259,6 @@ Notes
   50 Mcps at ss_hot in steady state). After ARM has been low for microseconds, the clamp
   level of the TIA output is the baseline, and the threshold met by the next photons
   differs from the set value by the replica mismatch until the coupling has settled
-  (about 1 us); at a 50 mV setting the cycle bench measured 37 to 80 mV over 20 mismatch
-  samples at tt. After power-up the inputs need about 3 to 5 us to settle to the pins.
+  (about 1 us). At a 100 mV setting the cycle bench measured 64 to 125 mV over 20 mismatch
+  samples at tt (CI run of commit bcc087a, extracted TIA and reset network); at a 50 mV
+  setting one sample met 10.7 mV and fired with no photon when EN first rose. After power-up the inputs need about 3 to 5 us to settle to the pins.

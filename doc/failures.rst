@@ -475,3 +475,31 @@ The crossings rerun after these changes found the comparator's trip error over 5
 earlier comparator gave at most 6.3 mV: the L 0.2 um mirror roughly doubles the systematic
 offset when hot. It is listed in signoff/pending; an L 0.3 um mirror halves the speed gain
 (about 40 ps, comparator deck) and was not tried at the crossings.
+
+Threshold step at arming
+------------------------
+
+After 2 us with ARM low the coupling CC takes the clamp level of XO as its baseline. When
+EN first rises, XO moves to its armed level by about 6 times FB - FBREP, and OUT follows it
+for the 0.5 us of the coupling. In sample 3 of the 50 mV cycle (tt) OUT fell 49 mV when EN
+rose, so the comparator fired 13.3 ns into the run with no photon, and the photons met a
+threshold of 10.7 mV (run `cycle --corner tt --samples 3 --at vth=0.05` on commit bcc087a,
+drawn leaves extracted). The comparator's own offset at tt is 2.9 mV (rin), so the replica
+mismatch carries this case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Attempt
+     - Result
+     - Cause
+   * - FB replica three times larger
+     - FB - FBREP sigma from 3.8 to 2.8 mV; thresholds 64 to 125 mV at a 100 mV setting over 20 samples (CI run of bcc087a)
+     - the step shrinks with the square root of the area only
+   * - NMOS switches (2u/0.13u) holding OUT at VTHP and OUTREF at VTHN while ARM is low and until EN has been high for one reset-timer delay, released by a latch that ARM clears (a leaf of its own, not kept)
+     - worse: thresholds 16.6 to 28.1 mV at a 50 mV setting at tt, -5.4 mV in sample 3, 8 wrong outcomes in sample 2 (same run, with the leaf)
+     - with OUT held, XO's pole drops to R_OUT times CC, about 5.5 ns, so XO was still 42 mV from its armed level when the switches opened 2 ns after EN, and OUT followed it. Holding for four of those time constants would blind the channel until about 30 ns after ARM, later than the step bench's photon
+   * - TIA left closed-loop while ARM is low, with the anode cascodes off, so that FB needs no replica
+     - not built
+     - a change of the bias and cascode architecture

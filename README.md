@@ -193,8 +193,8 @@ copy and passes without it.
 
 | Fault | Patch | Caught by |
 |---|---|---|
-| I_B mirror ratio slipped in the TIA | `ib_mirror.patch` | rin_1mhz |
-| EN released at the end of the hold-off instead of after the reset | `en_release.patch` | function (5 wrong outcomes at tt with it, run by hand); not counted yet, because function also fails at ff_cold without it, so it is listed in `signoff/pending` |
+| I_B mirror ratio slipped in the TIA, in the schematic and the layout script alike | `ib_mirror.patch` | rin_1mhz |
+| EN released at the end of the hold-off instead of after the reset | `en_release.patch` | function_vth50, the photon cycle at a 50 mV threshold at tt |
 | a matching dummy dropped from the tia_core layout script | `layout_dummy.patch` | lvs of `signoff/tia_core.toml` |
 | M6 width halved, caught by the model's own delay row | not built | listed in `signoff/pending` |
 
