@@ -472,9 +472,33 @@ bench within 3 ps and was used for the trials marked "comparator deck".
 
 The crossings rerun after these changes found the comparator's trip error over 50 to
 400 mV at 12.0 mV (tt, 125 C) and 16.2 to 16.7 mV (ff, 125 C) against 10 mV, where the
-earlier comparator gave at most 6.3 mV: the L 0.2 um mirror roughly doubles the systematic
-offset when hot. It is listed in signoff/pending; an L 0.3 um mirror halves the speed gain
-(about 40 ps, comparator deck) and was not tried at the crossings.
+earlier comparator gave at most 6.3 mV, so the change roughly doubles the systematic offset
+when hot. It is listed in signoff/pending. Three changes were then run on cmp_sweep
+at tt, 125 C and at ff, 125 C, 1.08 V (benches/crossings.toml, --samples 0, on commit
+fa54368), against 12.0 and 16.7 mV of trip error and 0.58 and 0.56 ns of slowest delay at
+50 mV overdrive without them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Change
+     - Trip error (mV)
+     - Slowest delay (ns)
+   * - mirror at L 0.3 um (9u, 3 fingers)
+     - 11.0, 15.7
+     - 0.74, 0.74
+   * - MI1P 1.0 um instead of 0.5 um, so that Y trips higher, nearer PD
+     - 6.8, 9.1
+     - 0.62, 0.61
+   * - MI1P 1.5 um
+     - 4.9, 6.4
+     - 0.65, 0.64
+
+The offset follows the level at which Y trips the first inverter (low since MI1N is 4 um,
+against PD), not the mirror's length. Raising that level costs 40 to 70 ps of comparator delay, and the
+channel delay at ss_hot over 20 samples already reaches 1.459 of its 1.5 ns, so none of
+the three was kept.
 
 Threshold step at arming
 ------------------------
