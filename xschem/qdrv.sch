@@ -363,7 +363,13 @@ C {lab_pin.sym} 2120 1790 0 1 {name=l59s lab=VSS}
 C {lab_pin.sym} 2120 1760 0 1 {name=l59b lab=VSS}
 T {sink, x1600 of MA6} 2190 1750 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 2400 1600 0 0 {name=RA5 w=1e-6 l=20e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2400 1570 0 1 {name=lra5a lab=VDDH}
+C {lab_pin.sym} 2400 1570 0 1 {name=lra5a lab=RP}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 1440 0 0 {name=MA10 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 1410 0 1 {name=lma10s lab=VDDH}
+C {lab_pin.sym} 2380 1440 0 0 {name=lma10g lab=VDDOKB}
+C {lab_pin.sym} 2420 1470 0 1 {name=lma10d lab=RP}
+C {lab_pin.sym} 2420 1440 0 1 {name=lma10b lab=VDDH}
+T {off without VDD: the idle current would lift VQL to the sink's threshold while the core starts} 2490 1430 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2400 1630 0 1 {name=lra5b lab=VQL}
 T {about 30 uA of idle sink current, so that VQL also recovers upward} 2440 1590 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 1920 0 0 {name=CQ model=cap_cmim w=70e-6 l=100e-6 m=1 spiceprefix=X}

@@ -73,6 +73,7 @@ namespace eval channel {
         xchan.xquench.xma7           xchan.xquench.gq         xchan.vql                0
         xchan.xquench.xma8           xchan.xquench.k8         xchan.xquench.k8         vddh
         xchan.xquench.xma9           xchan.vql                xchan.vql                xchan.xquench.gq
+        xchan.xquench.xma10          xchan.xquench.vddokb     xchan.xquench.rp         vddh
         xchan.xquench.xmb2           xchan.xquench.vcg        xchan.xquench.dp         xchan.xquench.vp0
         xchan.xquench.xmb3           xchan.xquench.dp         xchan.xquench.dp         vddh
         xchan.xquench.xmb4           xchan.xquench.s2         xchan.xquench.dp         vddh
