@@ -33,6 +33,10 @@ cnquench anode2 0 33f
 cnspad anode2 0 2p
 cnwire anode2 0 60f
 inoise 0 anode2 dc 0 ac 1
+* The unpowered channel above makes the noise operating point fail at ss_cold unless this
+* copy starts near its own armed state, so its bias and TIA nodes get nodesets.
+.nodeset v(nb2)=0.48 v(pb2)=0.44 v(pt2)=0.34 v(vcas2)={vddh - 0.87} v(vrst2)=0.52 v(fbrep2)=0.6
++ v(anode2)=0.56 v(out2)=0.3 v(outref2)=0.2
 
 * COMPARATOR AT ITS TRIP POINT
 * its first stage is read across the folding nodes, which stay linear at balance
