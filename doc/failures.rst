@@ -432,7 +432,18 @@ at 0.488 V, RG - RM at 0.484 V, and startup at ss_cold and ss_hot gives 0 errors
 3.10 V instead of 3.02 V, inside 3.3 V. In the CI run of commit 7104158, however, the step
 bench's operating point failed at ss_cold and ff_cold with MA10 in place ("timestep too
 small"), while a step run at ss_cold without it got past the operating point, so MA10 was
-taken out again and the startup row stays open.
+taken out for a while.
+
+The failing analysis was the step bench's `.noise` operating point, which solves the
+unpowered channel (its supplies switched to 0 after the transient) together with the
+powered noise copy of the front end. Each converges alone in an operating-point deck at
+ss_cold; together they failed every gmin method, and without MA10 only source stepping had
+got through, because VQL is then tied to VDDH only through the 590 kOhm divider instead of
+RA5's 27 kOhm. MA10 and RA5 in the other order, 1 MOhm from VDDOKB to VDDH and 10 MOhm from
+RP to VDDH changed nothing. A `.nodeset` on the noise copy's bias and TIA nodes, at the
+values of its own converged state, lets it converge by gmin stepping at every corner, and
+MA10 is back: step at ss_cold 1.173 ns, ff_cold 0.898 ns, ss_hot 1.283 ns, and startup
+0 errors at ss_cold and ss_hot (--samples 0, drawn TIA and reset network).
 
 Delay margin at ss_hot
 ----------------------
