@@ -143,7 +143,8 @@ in a 0.18 um high-voltage process. This channel departs from it as follows.
   quenched again and the hold-off restarts, with no DET edge, so every DET edge comes
   within 1.5 ns of its avalanche.
 - VQL, the low rail of the HV drivers, is held at VDDH - 2.92 V by a shunt regulator whose
-  set point comes from a bandgap cell (npn13G2v) built on VQL.
+  set point comes from a bandgap cell (npn13G2v) built on VQL. Its idle pull-up is
+  switched off while VDD is absent, so that VQL cannot lift MR's gate while VDDH rises.
 - The FB replica (the diode MFR and its resistor) sits in tia_core, in one common-centroid
   row with M3 and M6, and two dummies at the ends of that row are devices of the
   schematic (gate and source on VSS, drain on the replica's drain), so that LVS sees them.
@@ -154,11 +155,13 @@ in a 0.18 um high-voltage process. This channel departs from it as follows.
   both comparator inputs are biased from the threshold pins through 0.5 MOhm (OUT from
   VTHP, OUTREF from VTHN, 0.5 us). Mismatch of the output mirror, of R_OUT and of the
   pedestal source moves only the DC level of XO, so the threshold is set by the pins and
-  the comparator's own offset. The comparator trips where OUT falls through OUTREF, with
-  its inputs at V(VTHN) (0.2 V) for every threshold. The reference uses a latched
-  comparator on the TIA output against a threshold voltage. A PMOS source from the TIA
-  bias takes two thirds of the idle mirror current, so that R_OUT to VDD leaves XO room
-  to swing 0.4 V at 1.08 V.
+  the comparator's own offset once the coupling has settled. After ARM has been low for
+  microseconds the first photons meet a threshold off by the FB replica's mismatch, about
+  6 times FB - FBREP (listed in `signoff/pending`). The comparator trips where OUT falls
+  through OUTREF, with its inputs at V(VTHN) (0.2 V) for every threshold. The reference
+  uses a latched comparator on the TIA output against a threshold voltage. A PMOS source
+  from the TIA bias takes two thirds of the idle mirror current, so that R_OUT to VDD
+  leaves XO room to swing 0.4 V at 1.08 V.
 - Everything runs from 1.2 V core and 3.3 V quench supplies, and the LVDS output driver
   of the reference is left out: DET is a CMOS output.
 
