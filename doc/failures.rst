@@ -538,3 +538,9 @@ mismatch carries this case.
    * - TIA left closed-loop while ARM is low, with the anode cascodes off, so that FB needs no replica
      - not built
      - a change of the bias and cascode architecture
+   * - a switch in series with CC, open while ARM is low, so that the coupling keeps the charge of the last armed state
+     - not built
+     - the coupling's floating plate has no defined charge before the first arming after power-up (the bench's operating point puts it at 0 V), so that arming would see up to 0.8 V of offset for microseconds
+   * - M3 as a diode fed by I_B during the clamp instead of the replica
+     - not built
+     - M3's drain sits at a different level when armed (about 9 mV of systematic error at L 0.2 um, 54 mV at XO), and the quench current reaches XK through HV2

@@ -220,6 +220,8 @@ The jitter is an estimate. The step bench runs `.noise` on a second, armed copy 
 front end with its own supplies; the channel itself is switched off by `alter` first, so
 that its latches do not enter the noise operating point. The copy carries MQ's drain as a
 33 fF capacitor (its AC value at the idle anode at tt) in place of the quench driver.
+Beside the unpowered channel its operating point converges only from a start near its own
+armed state, so its bias and TIA nodes carry `.nodeset` values.
 
 Cost of each bench (time points counted by ngspice, CPU time of the transient):
 
