@@ -59,7 +59,7 @@ Results
 -------
 
 .. results begin
-Figures from the spec check of `bash .ci/run` in a fresh clone of commit 7104158 (2026-12-21). The channel benches simulate tia_core, tia_amp and rnet from their extracted layouts and the other leaves from their schematics (the README's results table names the netlists of each row).
+Figures from the spec check of `bash .ci/run` in a fresh clone of commit abcd00c (2026-12-21). The channel benches simulate tia_core, tia_amp and rnet from their extracted layouts and the other leaves from their schematics (the README's results table names the netlists of each row).
 
 .. list-table::
    :header-rows: 1
@@ -82,6 +82,18 @@ Figures from the spec check of `bash .ci/run` in a fresh clone of commit 7104158
      - 68.53
      - 65.38
      - 62.15
+   * - delay
+     - ns
+     - 1.037
+     - 1.283
+     - 1.173
+     - 0.8984
+   * - jitter
+     - ps
+     - 6.532
+     - 6.932
+     - 5.587
+     - 6.519
    * - dead_time
      - ns
      - 10.53
@@ -154,6 +166,12 @@ Figures from the spec check of `bash .ci/run` in a fresh clone of commit 7104158
      - not run
      - 0.7009
      - not run
+   * - function_vth50
+     - 
+     - 0
+     - not run
+     - not run
+     - not run
    * - function_vth50_samples
      - 
      - 2 (worst sample)
@@ -208,6 +226,12 @@ Figures from the spec check of `bash .ci/run` in a fresh clone of commit 7104158
      - 8.592 (worst sample)
      - not run
      - not run
+   * - delay_margin
+     - ns
+     - 1.037
+     - 1.283
+     - 1.173
+     - 0.8984
    * - threshold_samples
      - mV
      - 125 (worst sample)
@@ -259,6 +283,6 @@ Notes
   50 Mcps at ss_hot in steady state). After ARM has been low for microseconds, the clamp
   level of the TIA output is the baseline, and the threshold met by the next photons
   differs from the set value by the replica mismatch until the coupling has settled
-  (about 1 us). At a 100 mV setting the cycle bench measured 64 to 125 mV over 20 mismatch
-  samples at tt (CI run of commit bcc087a, extracted TIA and reset network); at a 50 mV
+  (about 1 us). At a 100 mV setting the cycle bench measured 64.1 to 125 mV over 20 mismatch
+  samples at tt (CI run of commit abcd00c, extracted TIA and reset network); at a 50 mV
   setting one sample met 10.7 mV and fired with no photon when EN first rose. After power-up the inputs need about 3 to 5 us to settle to the pins.

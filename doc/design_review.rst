@@ -283,9 +283,10 @@ Review of the AC-coupled threshold path
      - FB replica three times larger (FB - FBREP sigma from 3.8 to 2.8 mV). The step matters
        after a long ARM-low period, when the clamp level has become the baseline.
      - rows threshold_samples and function_vth50_samples (cycle starts after 2 us of ARM low).
-       State: open. Both miss in the CI run of bcc087a (2 wrong outcomes in 2 of 20 samples at
-       50 mV, thresholds 64 to 125 mV at 100 mV), see signoff/pending. Restore switches at
-       arming were tried and removed (doc/failures.rst, Threshold step at arming).
+       State: open. Both miss in the CI runs of bcc087a and abcd00c (2 wrong outcomes in
+       2 of 20 samples at 50 mV, thresholds 64 to 125 mV at 100 mV), see signoff/pending.
+       Restore switches at arming were tried and removed (doc/failures.rst, Threshold step
+       at arming).
    * - T4
      - After power-up OUT settles to VTHP with about 1 us, so a 100 uA photon is missed for
        1.5 to 2.5 us at ss_cold.

@@ -46,14 +46,14 @@ Ghioni and Rech (see the departures below).
 ## Results
 
 <!-- results begin -->
-Figures from the spec check of `bash .ci/run` in a fresh clone of commit 7104158 (2026-12-21). signoff calls a row 'on the schematic' while any leaf of its bench is a schematic; the last column names the leaves that were simulated from their extracted layouts.
+Figures from the spec check of `bash .ci/run` in a fresh clone of commit abcd00c (2026-12-21). signoff calls a row 'on the schematic' while any leaf of its bench is a schematic; the last column names the leaves that were simulated from their extracted layouts.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlists |
 |---|---|---|---|---|---|---|---|---|
 | Input resistance at 1 MHz, 2 pF anode | at most 150 | 132.63 | ohm | ss_hot | 70.785 | 132.63 | met on the schematic | tia_amp, tia_core extracted, other leaves schematic |
 | TIA loop phase margin, 2 pF anode | at least 50 | 62.147 | deg | ff_cold | 62.147 | 68.533 | met on the schematic | tia_amp, tia_core extracted, other leaves schematic |
-| Delay from a 100 uA step (200 ps rise) to DET, 100 mV threshold | at most 1.5 |  | ns |  |  |  | not measured | rnet, tia_amp, tia_core extracted, other leaves schematic |
-| Electronic jitter estimate (rms noise over slope at a 100 mV threshold), 100 uA step | at most 20 |  | ps |  |  |  | not measured | rnet, tia_amp, tia_core extracted, other leaves schematic |
+| Delay from a 100 uA step (200 ps rise) to DET, 100 mV threshold | at most 1.5 | 1.283 | ns | ss_hot | 0.8984 | 1.283 | met on the schematic | rnet, tia_amp, tia_core extracted, other leaves schematic |
+| Electronic jitter estimate (rms noise over slope at a 100 mV threshold), 100 uA step | at most 20 | 6.932 | ps | ss_hot | 5.587 | 6.932 | met on the schematic | rnet, tia_amp, tia_core extracted, other leaves schematic |
 | Dead time at minimum hold-off, 1 mA avalanche | at most 15 | 14.1 | ns | ss_cold | 8.134 | 14.1 | met on the schematic | rnet, tia_amp, tia_core extracted, other leaves schematic |
 | Anode restore error before trim, 20 mismatch samples | at most 150 | 82.11 | mV | tt sample 5 | 45.89 | 82.11 | met on the schematic | rnet, tia_amp, tia_core extracted, other leaves schematic |
 | Static power from VDD and VDDH | at most 4 | 3.247 | mW | tt | 3.247 | 3.247 | met on the schematic | rnet, tia_amp, tia_core extracted, other leaves schematic |
@@ -67,6 +67,7 @@ Figures from the spec check of `bash .ci/run` in a fresh clone of commit 7104158
 | Reset network alone: anode minus VRST 3.5 ns after MR turns on | at most 15 | 4.5003 | mV | ss_hot | 0.083947 | 4.5003 | met on the schematic | rnet extracted, other leaves schematic |
 | Comparator trip error over thresholds of 50 to 400 mV, 1.08 V and -40 C | at most 10 | 2.7353 | mV | ss_cold | 2.7353 | 2.7353 | met on the schematic | tia_amp, tia_core extracted, other leaves schematic |
 | Comparator delay at 50 mV overdrive, 1.08 V and -40 C | at most 0.5 | 0.70094 | ns | ss_cold | 0.6588 | 0.70094 | missed on the schematic | tia_amp, tia_core extracted, other leaves schematic |
+| Photon cycle at the lowest threshold, 50 mV (wrong outcomes) | at most 0 | 0 |  | tt vth=0.05 | 0 | 0 | met on the schematic | rnet, tia_amp, tia_core extracted, other leaves schematic |
 | Photon cycle at the lowest threshold, 50 mV, over 20 mismatch samples (wrong outcomes) | at most 0 | 2 |  | tt vth=0.05 sample 3 | 0 | 2 | missed on the schematic | rnet, tia_amp, tia_core extracted, other leaves schematic |
 | VRST regulator loop phase margin, reset network off | at least 50 | 53.668 | deg | ff_cold | 53.668 | 71.1 | met on the schematic | tia_amp, tia_core extracted, other leaves schematic |
 | VRST regulator loop phase margin, reset network on (125 ohm and 2.4 pF) | at least 50 | 55.601 | deg | ff_cold | 55.601 | 70.45 | met on the schematic | tia_amp, tia_core extracted, other leaves schematic |
@@ -76,7 +77,7 @@ Figures from the spec check of `bash .ci/run` in a fresh clone of commit 7104158
 | Trip error at a 100 mV threshold, 20 mismatch samples (front end and comparator) | at least -15, at most 15 | -9.7753 | mV | tt sample 11 | -9.7753 | 8.3095 | met on the schematic | tia_amp, tia_core extracted, other leaves schematic |
 | Delay from a 100 uA step to DET at ss_hot, 20 mismatch samples | at most 1.5 | 1.459 | ns | ss_hot sample 16 | 1.131 | 1.459 | met on the schematic | rnet, tia_amp, tia_core extracted, other leaves schematic |
 | Jitter estimate at ss_hot, 20 mismatch samples | at most 20 | 8.592 | ps | ss_hot sample 16 | 6.19 | 8.592 | met on the schematic | rnet, tia_amp, tia_core extracted, other leaves schematic |
-| Delay from a 100 uA step to DET with the drawn TIA, 150 ps inside the limit | at most 1.35 |  | ns |  |  |  | not measured | rnet, tia_amp, tia_core extracted, other leaves schematic |
+| Delay from a 100 uA step to DET with the drawn TIA, 150 ps inside the limit | at most 1.35 | 1.283 | ns | ss_hot | 0.8984 | 1.283 | met on the schematic | rnet, tia_amp, tia_core extracted, other leaves schematic |
 | Threshold met by each photon of the cycle bench at a 100 mV setting (OUT - OUTREF just before it), 20 mismatch samples | at least 85, at most 115 | 64.07 | mV | tt sample 3 | 64.07 | 125 | missed on the schematic | rnet, tia_amp, tia_core extracted, other leaves schematic |
 <!-- results end -->
 
@@ -226,33 +227,28 @@ armed state, so its bias and TIA nodes carry `.nodeset` values.
 Cost of each bench (time points counted by ngspice, CPU time of the transient):
 
 <!-- cost begin -->
-Benches in the spec check of `bash .ci/run` in a fresh clone of commit 7104158 (2026-12-21):
+Benches in the spec check of `bash .ci/run` in a fresh clone of commit abcd00c (2026-12-21):
 
 | Bench | Corner | Time points | Transient CPU time (s) |
 |---|---|---|---|
-| cmp_sweep | ss_cold | 2514 | 42.7 |
-| cycle | tt | 7930 | 197.4 |
+| cmp_sweep | ss_cold | 2514 | 49.4 |
+| cycle | tt | 7930 | 275.3 |
 | loop | tt | AC, DC or noise only |  |
-| rate | tt | 22113 | 493.4 |
-| rearm | tt | 15347 | 405.0 |
+| rate | tt | 22113 | 604.2 |
+| rearm | tt | 15347 | 440.2 |
 | rin | tt | AC, DC or noise only |  |
 | rnet_settle | tt | not counted (no rusage line in the deck) |  |
-| startup | tt | 33956 | 688.0 |
-| step | tt | 2213 | 82.3 |
-| train | tt | 33238 | 847.4 |
+| startup | tt | 33956 | 799.1 |
+| step | tt | 2213 | 119.3 |
+| train | tt | 33238 | 973.9 |
 | vql | tt | not counted (no rusage line in the deck) |  |
 | vrst | tt | not counted (no rusage line in the deck) |  |
-| every counted run of the sign-off (82 runs) | | 715754 | |
+| every counted run of the sign-off (83 runs) | | 723697 | |
 <!-- cost end -->
 
 The plan's budget is under one million time points in all and about 15 minutes of CI on
-8 cores. In the run named above the spec check alone took 3497 s on 8 cores, longer than the
-2681 s of the whole CI of commit c23a08d, because the extracted leaves carry their wiring
-capacitance into every channel transient; the mismatch rows run 80 cycle and 20 step
-transients, which is most of the time. That run reached the faults check but had not ended
-when this was written. Its spec check failed on two rows that were not yet in
-`signoff/pending`: the step bench's operating point at ss_cold and ff_cold, which failed
-with the VQL pull-up switch MA10 and was mended by taking MA10 out again (step then gave
-1.173 ns at ss_cold and 0.898 ns at ff_cold, --samples 0, on commit 968311a; without MA10 the startup row misses at ss_cold again, as listed), and the photon
-cycle at 50 mV in 2 of 20 samples, now listed (sample 3 gives the same 2 errors without MA10; the shorter comparator mirror is the likely cause). The full CI was not rerun after those two
-changes.
+8 cores. The CI run named above took 4146 s on 8 cores (spec check 3737 s, faults 327 s),
+because the extracted leaves carry their wiring capacitance into every channel transient;
+the mismatch rows run 80 cycle and 20 step transients, which is most of the time. That run
+ended SIGNOFF OPEN for the channel, with every failed row in `signoff/pending`, and
+SIGNOFF PASS for tia_core, tia_amp and rnet. The commits after it change documents only.
