@@ -144,26 +144,38 @@ T {cascode, off without VDD} 1240 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1240 -250 0 1 {name=HPD l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {VDDH mirror} 1100 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -250 0 0 {name=HPO l=1u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {15 uA, so VCAS settles within 0.1 us of VDDOK} 1440 -200 0 0 0.2 0.2 {}
+T {15 uA, so VCAS settles within 0.1 us of
+VDDOK} 1440 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1440 150 0 1 {name=HD1 l=1.2u w=3.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {VCAS stack, 1.92 V at tt} 1500 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1440 250 0 1 {name=HD2 l=1.2u w=3.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {VCAS stack, 1.92 V at tt} 1500 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1560 -90 0 0 {name=CVC model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
-T {0.5 pF, holds VCAS when the anode jumps to VDDH} 1540 -40 0 0 0.2 0.2 {}
-T {Returned to VDD, not VSS, so VCAS follows VDD up at power-on and down at power-off instead of waiting on the 5 uA source.} 1540 -20 0 0 0.2 0.2 {}
+T {0.5 pF, holds VCAS when the anode jumps
+to VDDH
+Returned to VDD, not VSS, so VCAS
+follows VDD up at power-on and down at
+power-off instead of waiting on the 5 uA
+source.} 1540 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1660 -90 0 0 {name=RVC w=0.5u l=500u model=rhigh body=VSS spiceprefix=X b=0 m=1}
-T {pull-down to VQL, 1.4 MOhm: with VDD absent VCAS rests at VQL, so HV1 and HV2 see at most VDDH - VQL} 1680 60 0 0 0.2 0.2 {}
+T {pull-down to VQL, 1.4 MOhm: with VDD
+absent VCAS rests at VQL, so HV1 and HV2
+see at most VDDH - VQL} 1680 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1880 -250 0 0 {name=MKP l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {inverter on VDDH and VQL, swing at most 3.0 V} 1920 -200 0 0 0.2 0.2 {}
+T {inverter on VDDH and VQL, swing at most
+3.0 V} 1920 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1880 -60 0 0 {name=MKN l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {weak, drives only the MKS gate} 1920 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2080 -60 0 0 {name=MKS l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {pulls VCAS to VQL as soon as VDDH is up without VDD; the 1.4 MOhm pull-down alone lags VQL by about 1 us} 2120 -10 0 0 0.2 0.2 {}
+T {pulls VCAS to VQL as soon as VDDH is up
+without VDD; the 1.4 MOhm pull-down
+alone lags VQL by about 1 us} 2120 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 680 0 0 {name=MRC l=0.25u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {copy of the amplifier MPC, L 0.25 so the density ratio holds over corners} -180 740 0 0 0.2 0.2 {}
+T {copy of the amplifier MPC, L 0.25 so the
+density ratio holds over corners} -180 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1150 0 0 {name=MRI l=0.2u w=15u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {senses VRST, 174 uA, same density as the amplifier M2} -180 1200 0 0 0.2 0.2 {}
+T {senses VRST, 174 uA, same density as the
+amplifier M2} -180 1200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 680 0 1 {name=MRP1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {VRX diode, 2 uA for gain at VRX} 120 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 680 0 0 {name=MRP2 l=0.13u w=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -183,7 +195,8 @@ T {bypasses RRL} 940 880 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1020 1020 0 0 {name=CRS model=cap_cmim w=100u l=100u m=1 spiceprefix=X}
 T {15 pF} 1040 1010 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1020 1120 0 0 {name=RRS w=10u l=1u model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {about 45 ohm with its heads, zero for the VRST loop} 1040 1160 0 0 0.2 0.2 {}
+T {about 45 ohm with its heads, zero for
+the VRST loop} 1040 1160 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1150 -320 0 0 {name=l1 lab=VDDH}
 C {lab_pin.sym} 20 150 0 0 {name=l2 lab=VSS}
 C {lab_pin.sym} 220 150 0 1 {name=l3 lab=VSS}

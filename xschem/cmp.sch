@@ -81,20 +81,20 @@ T {same length as the cascodes} 60 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 40 250 0 0 {name=RB w=0.5e-6 l=48e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 T {25 kOhm, 0.25 V of sink headroom} 60 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 160 210 0 0 {name=CVC model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
-T {Without it VCN rose 0.1 V on the edge} 180 230 0 0 0.2 0.2 {}
-T {and cut the cascode current into Y.} 180 250 0 0 0.2 0.2 {}
+T {Without it VCN rose 0.1 V on the edge
+and cut the cascode current into Y.} 180 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 -200 0 0 {name=MT l=1u w=4u ng=1 m=20 model=sg13_lv_pmos spiceprefix=X}
-T {200 uA tail, 20 PB units: twice the} 560 -210 0 0 0.2 0.2 {}
-T {cascode current, so the sink and mirror} 560 -190 0 0 0.2 0.2 {}
-T {terms are divided by a large gm} 560 -170 0 0 0.2 0.2 {}
+T {200 uA tail, 20 PB units: twice the
+cascode current, so the sink and mirror
+terms are divided by a large gm} 560 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 -80 0 0 {name=M2 l=0.2u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {matched to M1} 460 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 -80 0 0 {name=M1 l=0.2u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {weak inversion for gm; well on TAIL.} 660 -40 0 0 0.2 0.2 {}
-T {Wider adds input capacitance and delay.} 660 -20 0 0 0.2 0.2 {}
+T {weak inversion for gm; well on TAIL.
+Wider adds input capacitance and delay.} 660 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 -250 0 1 {name=MP1 l=0.2u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {L 0.2 um: at 0.4 um the PD pole} 200 -200 0 0 0.2 0.2 {}
-T {cost 0.1 ns at ss_hot} 200 -180 0 0 0.2 0.2 {}
+T {L 0.2 um: at 0.4 um the PD pole
+cost 0.1 ns at ss_hot} 200 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 -250 0 0 {name=MP2 l=0.2u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {matched to MP1} 760 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 150 0 0 {name=MC2 l=0.2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -104,17 +104,17 @@ T {matched to MS1} 180 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 760 150 0 1 {name=MC1 l=0.2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {50 uA, small for a light Y node} 800 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 760 300 0 1 {name=MS1 l=0.8u w=30u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {150 uA. Longer sinks match better} 800 340 0 0 0.2 0.2 {}
-T {but load D1 and cost delay.} 800 360 0 0 0.2 0.2 {}
+T {150 uA. Longer sinks match better
+but load D1 and cost delay.} 800 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 50 0 0 {name=MCL l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {keeps idle Y, and so D1, near its level.} 940 -20 0 0 0.2 0.2 {}
-T {Its leakage at the Z trip is an offset} 940 0 0 0 0.2 0.2 {}
-T {at 125 C, so it is no wider.} 940 20 0 0 0.2 0.2 {}
+T {keeps idle Y, and so D1, near its level.
+Its leakage at the Z trip is an offset
+at 125 C, so it is no wider.} 940 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -60 0 0 {name=MI1P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {weak, sets release time} 1120 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 200 0 0 {name=MI1N l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {strong pull-down, so Z falls} 1120 250 0 0 0.2 0.2 {}
-T {early in the Y swing} 1120 270 0 0 0.2 0.2 {}
+T {strong pull-down, so Z falls
+early in the Y swing} 1120 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -60 0 0 {name=MI2P l=0.13u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 200 0 0 {name=MI2N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {DETC carries five gates in seq} 1320 250 0 0 0.2 0.2 {}
