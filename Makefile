@@ -1,7 +1,7 @@
 # auralidar-pickup
 
 LEAVES  := bias tia_core tia_amp cmp seq dly qdrv rdrv rnet
-BENCHES := rin loop step cycle train startup rate rnet_settle cmp_sweep vrst
+BENCHES := rin loop step cycle train startup rate rnet_settle cmp_sweep vrst model
 BLOCK_BENCHES := cmp_block seq_block hvdrv
 CORNERS := tt ss_hot ss_cold ff_cold
 CONFIG  := signoff/pickup.toml
@@ -11,16 +11,17 @@ LAYOUTS := tia_core tia_amp rnet
 GDS     := $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUTS)))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
+OSDI    := build/model/pickup.osdi
 
 BENCH ?= cycle
 CORNER ?= tt
 
-.PHONY: all netlist layout sim block main test signoff crossings tools clean
+.PHONY: all netlist layout model sim block main test signoff crossings records plots tools clean
 
-all: netlist layout
+all: netlist layout model
 
 tools:
-	@for tool in xschem ngspice magic signoff tclsh; do \
+	@for tool in xschem ngspice magic openvaf signoff tclsh; do \
 	  command -v $$tool >/dev/null || { echo "error: $$tool not found on PATH" >&2; exit 1; }; \
 	done
 	@test -f "$(XSCHEMRC)" || { echo "error: no xschemrc under PDK_ROOT ($(PDK_ROOT))" >&2; exit 1; }
@@ -42,7 +43,14 @@ build/layout/%.gds: layout/%.tcl layout/marks.py
 	@test -s $@ || { echo "error: $< wrote no $@" >&2; tail -20 build/layout/$*.log >&2; exit 1; }
 	$(PYTHON_EXE) layout/marks.py $@
 
-sim: netlist layout
+# the channel model, for the model bench and the records
+model: $(OSDI)
+
+$(OSDI): models/pickup.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+sim: netlist layout model
 	@echo " $(BENCHES) " | grep -q " $(BENCH) " || { echo "error: unknown bench '$(BENCH)' (one of: $(BENCHES))" >&2; exit 1; }
 	@echo " $(CORNERS) " | grep -q " $(CORNER) " || { echo "error: unknown corner '$(CORNER)' (one of: $(CORNERS))" >&2; exit 1; }
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
@@ -59,7 +67,7 @@ main: netlist
 test: netlist
 	tclsh tests/run.tcl
 
-signoff: netlist layout
+signoff: netlist layout model
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml|*/corners.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \
@@ -73,6 +81,14 @@ CROSSING_BENCHES := rin loop cmp_sweep rnet_settle vrst seq_block hvdrv cycle
 crossings: netlist layout
 	-signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 5 --out build/crossings
 	tclsh scripts/crossings.tcl build/crossings doc/crossings.rst "the run of commit $$(git rev-parse --short HEAD) on $$(date +%Y-%m-%d)"
+
+# outside CI: the model's records at the four corners, into doc/records.rst, and the datasheet plots
+records: netlist layout model
+	signoff sim $(CONFIG) model step --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 4 --out build/records/run
+	tclsh scripts/records.tcl build/records/run doc/records.rst "the run of commit $$(git rev-parse --short HEAD) on $$(date +%Y-%m-%d)"
+
+plots:
+	tclsh scripts/plots.tcl build/signoff/pickup build/records
 
 clean:
 	rm -rf build

@@ -1,14 +1,95 @@
 auralidar-pickup datasheet
 ==========================
 
-The channel is a time-resolving active quench circuit for one stacked low-voltage SPAD.
-An active-shunt-feedback TIA behind sg13_hv cascodes holds the anode at about 0.48 V and
-senses the avalanche current. Its output pair OUT and OUTREF drives a continuous-time
-comparator, and a static CMOS sequencer clamps the TIA, quenches the anode to VDDH, holds
-off, resets the anode onto VRST and re-arms. Every figure below comes from ngspice. The
-TIA (tia_core and tia_amp) and the reset network (rnet) are simulated from their extracted
-layouts (capacitance only), the other six leaves from their schematics, and each row says
-which. The Verilog-A model is not built.
+The channel is a time-resolving active quench circuit for one stacked low-voltage SPAD on
+IHP SG13G2. An active-shunt-feedback TIA behind sg13_hv cascodes holds the anode at about
+0.48 V and senses the avalanche current. Its output XO reaches the comparator through a
+1 pF coupling capacitor as the pair OUT and OUTREF, which sits on the threshold pins
+through 0.5 MOhm, so the comparator fires when the TIA output has moved by the threshold.
+A static CMOS sequencer then clamps the TIA, quenches the anode to VDDH with the sg13_hv
+switch MQ, holds off, resets the anode onto VRST (a replica of its idle level) through MR,
+R and D, and re-arms. The hold-off, reset and settle times come from three current-starved
+delay lines; the hold-off has a minimum (HOMIN) and a 3-bit trim. All sequencing is done by
+transistors. Every figure below comes from ngspice. The TIA (tia_core and tia_amp) and the
+reset network (rnet) are simulated from their extracted layouts (capacitance only), the
+other six leaves from their schematics, and the Verilog-A model of the channel
+(``models/pickup.va``) gives the model rows and the records; each row names its source.
+
+Block diagram
+-------------
+
+::
+
+                                            VTHP VTHN
+                                              |   |
+   ANODE --+--[tia_core]--OUT, OUTREF------->[ cmp ]--DETC-->[ seq ]---> DET, BUSY
+   (SPAD)  |    ^     |                                      | | ^ ^ <--- ARM, HOMIN, HOTRIM
+           |  FB|     |XS                         EN <-------+ | | |
+           |    |     v                                        | [ dly ] x3 (hold-off, reset, settle)
+           |   [tia_amp]                               QON, RON|
+           |                                                   |
+           +---------------------[ qdrv: level shifter, MQ ]<--+
+           |                                                   |
+           +--[ rnet: MR, R, D ]<--RG--[ rdrv ]<-----------------+
+                     |
+                   VRST (replica of the idle anode level)
+
+   bias: IBIAS -> mirror currents, VCAS, VRST, FBREP; qdrv: VQL, VDD presence
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - ANODE
+     - inout
+     - 0 to VDDH
+     - SPAD anode: avalanche current in, quench and reset out
+   * - DET
+     - out
+     - VDD
+     - rises at detection (the timing edge), high for the hold-off
+   * - BUSY
+     - out
+     - VDD
+     - high from detection until re-armed, and while ARM is low
+   * - VTHP, VTHN
+     - in
+     - VTHN 0.2 V, VTHP = VTHN + threshold
+     - threshold V(VTHP) - V(VTHN), 50 to 400 mV; each pin sees 0.5 MOhm of poly to a comparator input and carries no signal current
+   * - ARM
+     - in
+     - VDD
+     - high arms; low holds the anode at VDDH and resets the sequencer
+   * - HOMIN
+     - in
+     - VDD
+     - high selects the minimum hold-off
+   * - HOTRIM[2:0]
+     - in
+     - VDD
+     - hold-off extension when HOMIN is low, monotonic in the code
+   * - IBIAS
+     - in
+     - about 0.6 V
+     - 10 uA reference current into the pin
+   * - VDD
+     - supply
+     - 1.08 to 1.32 V
+     - core, sg13_lv devices only
+   * - VDDH
+     - supply
+     - 2.97 to 3.63 V
+     - quench, sg13_hv devices only
+   * - VSS
+     - supply
+     - 0 V
+     -
 
 Operating conditions
 --------------------
@@ -240,6 +321,59 @@ Figures from the spec check of `bash .ci/run` in a fresh clone of commit abcd00c
      - not run
 
 .. results end
+
+Channel model
+-------------
+
+``models/pickup.va`` is the channel in continuous time, with no events, for system
+simulation and for records too long for transistors. OpenVAF compiles it (``make model``)
+and ngspice loads it as an OSDI device with pins ANODE, DET and SIGNAL (the comparator input,
+for probing).
+
+- The anode sinks (V(ANODE) - vidle) / rin while armed, plus cin of load besides the SPAD.
+- That current drives a two-pole transimpedance zt with natural frequency f0 and quality
+  factor q to the comparator input u, less the threshold vth.
+- The comparator output c integrates tanh(u / vs) with time constant tau and is held within
+  -1 and 1 by a c^9 term, so its delay grows as the overdrive falls.
+- A logic lag of tlogic and a busy latch give DET. While busy, a phase ramps over tbusy;
+  until tquench the anode is pulled to VDDH with gquench, then to VRST with greset, and
+  at the end of the phase the latch clears and the channel re-arms.
+
+The model bench (``benches/model.tcl``, bench ``model`` of ``signoff/pickup.toml``) takes
+every parameter at the corner of the run, from the same netlists as the other benches:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameters
+     - From
+   * - rin, cin, vidle, vrst
+     - operating point and AC of the armed front end (``benches/model/tia.sp``): real part
+       of the TIA's input impedance at 1 MHz, imaginary part of the other anode loads at 30 MHz
+   * - zt, f0, q
+     - same AC run, anode current to OUTREF - OUT with the input pole taken out, fitted by
+       least squares from 30 MHz to a tenth of zt
+   * - vth
+     - idle OUT - OUTREF less the comparator offset from a DC sweep of a comparator copy
+   * - vs, tau
+     - comparator alone (``benches/model/cmp.sp``), delays at 20 and 100 mV of overdrive
+   * - tlogic, tquench, tbusy, gquench, greset
+     - the channel on the 100 uA step (``benches/model/channel.sp``): DETC to DET, DET to
+       RON, DET to BUSY low, and the anode's 10 to 90 % times
+   * - vdd, vddh
+     - the corner
+
+The same channel transient gives the transistor delay, and the model then runs the same
+step. The table lists the parameters and the comparison at each corner (make records,
+``build/records/run``, run named in ``doc/records.rst``; TIA and rnet extracted).
+
+.. model begin
+.. model end
+
+The model is checked against the transistors on the delay of the 100 uA step at a 100 mV
+threshold only. It has no noise, no output limit and no threshold drift with the photon
+rate (the coupling capacitor is not modelled), and its sequence timings are those of the
+minimum hold-off. ``doc/records.rst`` holds its count-rate, time-walk and jitter records.
 
 Curves
 ------

@@ -544,3 +544,71 @@ mismatch carries this case.
    * - M3 as a diode fed by I_B during the clamp instead of the replica
      - not built
      - M3's drain sits at a different level when armed (about 9 mV of systematic error at L 0.2 um, 54 mV at XO), and the quench current reaches XK through HV2
+
+Channel model
+-------------
+
+Model bench runs at tt unless a corner is named (``signoff sim signoff/pickup.toml model``,
+tia_core, tia_amp and rnet extracted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - the busy latch of the model never cleared, DET stayed at 1.18 V after the first photon
+     - the phase stopped rising as the latch began to clear, and settled where the clear
+       balanced the set
+     - the phase keeps rising once past 1 and falls back only when the latch is clear
+   * - the model re-triggered 1.5 ns after re-arming
+     - the quench drive was the latch state times its conductance, so 1 % of latch left
+       0.14 mA of pull towards VDDH and lifted the anode 13 mV above idle
+     - the quench and reset drives switch on a steep function of the latch around half
+   * - the sense current into the TIA gave no usable two-pole fit above 1 GHz
+     - the current into the TIA pin has a zero near 2.5 GHz, where the cascode's own
+       capacitance takes the current
+     - the fit uses the transfer from the anode current, with the model's own input pole
+       (rin with the anode loads) taken out
+   * - model 134 ps fast on the step
+     - a fit of f0 at the 90 degree point missed the extra phase lag below it (5 degrees at
+       250 MHz)
+     - least-squares fit of f0 and q from 30 MHz to a tenth of the transimpedance (121 ps)
+   * - model still 121 ps fast
+     - the latch regenerated at 0.36 of the logic lag's swing, so the model's comparator
+       to DET delay was 27 ps against 79 ps in the transistors
+     - a steeper latch, which sets at about half (41 ps at tt, 19 to 43 ps at the four
+       corners)
+   * - no comparator fit: delay ratio 2.23 between 23 and 103 mV of overdrive
+     - a comparator that relaxes towards tanh(u / vs) gives at most about 2.1
+     - the comparator integrates tanh(u / vs), held within -1 and 1 by a c^9 term
+   * - the M6 fault's layout extracted M6 as diodes (gate on XO), then shorted FB to XO
+     - narrower fingers with the straps at their full-width offset put the drain via
+       against the gate contact
+     - the fault patch moves the straps of the narrower fingers in; lvs matches in the
+       fault copy (its drc does not)
+
+Drawing the leaves
+------------------
+
+Each leaf was redrawn as a circuit and checked by comparing its netlist, sorted line by
+line, with the netlist before.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - dly: T1 joined to E0B and T2 to E1B in the first drawing
+     - one bit's output stub and the next bit's input stub shared an end point
+     - bit blocks 720 apart instead of 600
+   * - cmp: TAIL, D1, D2, PD, Y and Z netlisted as net1, net2 and so on
+     - xschem takes a net name from a label or pin instance, not from the lab attribute of a wire
+     - one lab_wire on each internal net
+   * - rdrv: SO shorted to MRS
+     - a coordinate edit moved MU4 and MU5 onto the column of MU6 and MU7, and a wire along a
+       column joins every pin it passes
+     - the coordinates set back, found by the netlist comparison before netlisting the channel

@@ -1,11 +1,13 @@
-# usage: tclsh scripts/plots.tcl RUN_FOLDER
-# RUN_FOLDER is a signoff output folder such as build/signoff/pickup; the PNG files go to doc/
+# usage: tclsh scripts/plots.tcl RUN_FOLDER RECORDS_FOLDER
+# RUN_FOLDER is a signoff output folder with the cycle, train and step benches at tt, such as
+# build/signoff/pickup; RECORDS_FOLDER is build/records after make records; the PNG files go to doc/
 set root [file normalize [file join [file dirname [info script]] ..]]
-if {[llength $argv] != 1} {
-    puts stderr "usage: tclsh scripts/plots.tcl RUN_FOLDER"
+if {[llength $argv] != 2} {
+    puts stderr "usage: tclsh scripts/plots.tcl RUN_FOLDER RECORDS_FOLDER"
     exit 2
 }
 set run [file normalize [lindex $argv 0]]
+set records [file normalize [lindex $argv 1]]
 if {[auto_execok gnuplot] eq {}} {
     puts stderr "error: gnuplot not found"
     exit 1
@@ -87,4 +89,58 @@ set xrange \[-0.5:7.5\]
 set yrange \[0:*\]
 plot '$data' u 1:2 w lp pt 7 lw 2 notitle
 "
-puts "doc/cycle_tt.png and doc/holdoff_tt.png from $run"
+# STEP RESPONSE AT TT
+set step [require [file join $run spec step tt step_tran.dat]]
+lassign [columns $step {imon det outref out}] imon det outref out
+gnuplot "
+set terminal png size 900,560 font ',10'
+set output '[file join $root doc step_tt.png]'
+set multiplot layout 2,1 title '100 uA step at a 100 mV threshold, tt (step bench)'
+set grid
+set xrange \[19.5:23\]
+set ylabel 'V'
+plot '$step' u (\$1*1e9):$out w l lw 2 t 'OUT', '' u (\$1*1e9):$outref w l lw 2 t 'OUTREF (trip where they cross)'
+set xlabel 'time (ns)'
+plot '$step' u (\$1*1e9):(\$$imon*1e4) w l lw 2 t 'avalanche current (x 10 kOhm)', '' u (\$1*1e9):$det w l lw 2 t 'DET'
+unset multiplot
+"
+
+# NOISE DENSITY AT TT
+set noise [require [file join $run spec step tt step_noise.dat]]
+lassign [columns $noise {onoise_spectrum}] density
+gnuplot "
+set terminal png size 600,400 font ',10'
+set output '[file join $root doc noise_tt.png]'
+set title 'Output noise density, OUTREF - OUT, armed, tt (step bench, .noise)'
+set grid
+set logscale xy
+set xlabel 'frequency (Hz)'
+set ylabel 'nV/sqrt(Hz)'
+plot '$noise' u 1:(\$$density*1e9) w l lw 2 notitle
+"
+
+# COUNT RATE AND TIME WALK FROM THE MODEL
+set rate [require [file join $records count_rate.dat]]
+gnuplot "
+set terminal png size 600,400 font ',10'
+set output '[file join $root doc count_rate.png]'
+set title 'Output count rate, 1 mA photons (model, make records)'
+set grid
+set logscale xy
+set xlabel 'photon arrival rate (Mcps)'
+set ylabel 'output rate (Mcps)'
+set key left top
+plot '$rate' u 1:2 w lp pt 7 lw 2 t 'tt', '' u 4:5 w lp pt 5 t 'ss_hot', '' u 7:8 w lp pt 9 t 'ss_cold', '' u 10:11 w lp pt 11 t 'ff_cold', '' u 1:3 w l dt 2 t 'n / (1 + n T), tt'
+"
+set walk [require [file join $records time_walk.dat]]
+gnuplot "
+set terminal png size 600,400 font ',10'
+set output '[file join $root doc time_walk.png]'
+set title 'Delay against avalanche current, 100 mV threshold (model, make records)'
+set grid
+set logscale x
+set xlabel 'avalanche current (mA)'
+set ylabel 'delay to DET (ns)'
+plot '$walk' u 1:2 w lp pt 7 lw 2 t 'tt', '' u 1:3 w lp pt 5 t 'ss_hot', '' u 1:4 w lp pt 9 t 'ss_cold', '' u 1:5 w lp pt 11 t 'ff_cold'
+"
+puts "doc/cycle_tt.png, holdoff_tt.png, step_tt.png, noise_tt.png from $run; count_rate.png and time_walk.png from $records"

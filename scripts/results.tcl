@@ -63,6 +63,14 @@ proc drawn {run bench} {
     return "[join [lsort $names] {, }] extracted, other leaves schematic"
 }
 
+# the model bench runs the Verilog-A model with parameters taken from the leaves it simulated
+proc source_of {run bench} {
+    if {$bench eq "model"} {
+        return "model, parameters from [drawn $run $bench]"
+    }
+    return [drawn $run $bench]
+}
+
 # README: the run's own table, with the netlists of each row's bench
 set lines {}
 foreach line [split [string trim [slurp [file join $run spec table.md]]] \n] {
@@ -72,7 +80,7 @@ foreach line [split [string trim [slurp [file join $run spec table.md]]] \n] {
     } elseif {[string match "|---*" $line]} {
         lappend lines "$line---|"
     } elseif {[dict exists $benches $label]} {
-        lappend lines "$line [drawn $run [dict get $benches $label]] |"
+        lappend lines "$line [source_of $run [dict get $benches $label]] |"
     } else {
         puts stderr "error: row '$label' of table.md is in no configuration"
         exit 1
@@ -81,16 +89,14 @@ foreach line [split [string trim [slurp [file join $run spec table.md]]] \n] {
 splice [file join $root README.md] "<!-- results begin -->" "<!-- results end -->" \
     "Figures from $name. signoff calls a row 'on the schematic' while any leaf of its bench is a schematic; the last column names the leaves that were simulated from their extracted layouts.\n\n[join $lines \n]"
 
-# DATASHEET: every value by corner, worst of the samples where a row has them
+# DATASHEET: every row with its limit, worst value and corner from table.md, its value at
+# each corner (worst of the samples where a row has them) and the netlists it came from
 set corners {tt ss_hot ss_cold ff_cold}
-set order {}
 foreach line [lrange [split [string trim [slurp [file join $run spec values.csv]]] \n] 1 end] {
     lassign [split $line ,] row where value unit netlist
     if {[string is double -strict $value] == 0} continue
     set corner [lindex [split $where] 0]
     set key $row,$corner
-    if {$row ni $order} { lappend order $row }
-    set units($row) $unit
     if {[string match "*sample*" $where]} {
         set samples($key) 1
     }
@@ -98,10 +104,24 @@ foreach line [lrange [split [string trim [slurp [file join $run spec values.csv]
         set best($key) $value
     }
 }
-set lines [list ".. list-table::" "   :header-rows: 1" "" "   * - Row" "     - Unit"]
+set names {}
+foreach config {signoff/pickup.limits.toml signoff/pickup.toml} {
+    foreach spec [lrange [split [regsub -all {\[\[spec\]\]} [slurp [file join $root $config]] "\x02"] "\x02"] 1 end] {
+        regexp -line {^name = "([^"]+)"} $spec -> row
+        set label $row
+        regexp -line {^about = "([^"]+)"} $spec -> label
+        dict set names $label $row
+    }
+}
+set lines [list ".. list-table::" "   :header-rows: 1" "" "   * - Row" "     - Limit" "     - Worst" "     - Unit" "     - Where"]
 foreach corner $corners { lappend lines "     - $corner" }
-foreach row $order {
-    lappend lines "   * - $row" "     - $units($row)"
+lappend lines "     - Status" "     - Source"
+foreach line [split [string trim [slurp [file join $run spec table.md]]] \n] {
+    set cells [lmap cell [lrange [split $line |] 1 end-1] {string trim $cell}]
+    lassign $cells label limit worst unit where least greatest status
+    if {$label eq "Row" || [string match "---*" $label]} continue
+    set row [dict get $names $label]
+    lappend lines "   * - $row: $label" "     - $limit" "     - $worst" "     - $unit" "     - $where"
     foreach corner $corners {
         set key $row,$corner
         if {[info exists best($key)]} {
@@ -112,9 +132,11 @@ foreach row $order {
         }
         lappend lines "     - $cell"
     }
+    lappend lines "     - $status" "     - [source_of $run [dict get $benches $label]]"
 }
 splice [file join $root doc datasheet.rst] ".. results begin" ".. results end" \
-    "Figures from $name. The channel benches simulate tia_core, tia_amp and rnet from their extracted layouts and the other leaves from their schematics (the README's results table names the netlists of each row).\n\n[join $lines \n]\n"
+    "Figures from $name. signoff calls a row 'on the schematic' while any leaf of its bench is a schematic; the source names the leaves that were simulated from their extracted layouts.\n\n[join $lines \n]\n"
+
 # BENCH COST: time points and transient CPU time of each bench at tt (or at the one corner
 # it runs), and the time points of every run of the sign-off, samples included
 set rows [list "| Bench | Corner | Time points | Transient CPU time (s) |" "|---|---|---|---|"]
@@ -122,6 +144,10 @@ foreach folder [lsort [glob -nocomplain -directory [file join $run spec] -type d
     set corner tt
     if {![file isdirectory [file join $folder tt]]} {
         set corner [file tail [lindex [lsort [glob -nocomplain -directory $folder -type d *]] 0]]
+    }
+    if {![file exists [file join $folder $corner run.log]] && [file exists [file join $folder $corner command.log]]} {
+        lappend rows "| [file tail $folder] | $corner | command bench, its own decks not counted | |"
+        continue
     }
     set text [slurp [file join $folder $corner run.log]]
     if {[regexp {Transient timepoints = (\d+)} $text -> points]} {

@@ -2,6 +2,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches lib measure.tcl]
 source [file join $root benches lib channel.tcl]
 source [file join $root benches step_post.tcl]
+source [file join $root benches model.tcl]
 
 set passed 0
 set failed 0
@@ -428,6 +429,90 @@ check "threshold met by each photon" {
     near [lindex [channel::thresholds $swapped {2.05e-9} 50e-12] 0] -0.090 0.001
     expect_error {channel::thresholds [dict remove $data v(xchan.outref)] {2e-9}} "*no column*"
     expect_error {channel::thresholds $data {0.01e-9}} "*outside the run*"
+}
+
+# MODEL FITS
+# a two-pole response of 2 kOhm, 800 MHz and q 0.6 (and 0.9, above the Butterworth q), sampled
+# as the AC sweep is, must come back within 1 %
+proc two_pole_response {zt f0 q} {
+    set frequency {}
+    set real {}
+    set imaginary {}
+    for {set i 0} {$i <= 160} {incr i} {
+        set f [expr {1e6 * pow(10, $i / 40.0)}]
+        set x [expr {$f / $f0}]
+        set dre [expr {1 - $x * $x}]
+        set dim [expr {$x / $q}]
+        set den [expr {$dre * $dre + $dim * $dim}]
+        lappend frequency $f
+        lappend real [expr {$zt * $dre / $den}]
+        lappend imaginary [expr {-$zt * $dim / $den}]
+    }
+    return [list $frequency $real $imaginary]
+}
+
+check "two-pole fit returns a known response" {
+    foreach q {0.6 0.9} {
+        lassign [two_pole_response 2000 800e6 $q] frequency real imaginary
+        set fit [model::two_pole $frequency $real $imaginary 30e6]
+        near [dict get $fit zt] 2000 0.01
+        near [dict get $fit f0] 800e6 0.01
+        near [dict get $fit q] $q 0.01
+    }
+    lassign [two_pole_response 2000 400e6 0.6] frequency real imaginary
+    near [dict get [model::two_pole $frequency $real $imaginary 30e6] f0] 400e6 0.01
+}
+
+check "two-pole fit refuses short, unequal or unfalling data" {
+    lassign [two_pole_response 2000 800e6 0.6] frequency real imaginary
+    expect_error {model::two_pole [lrange $frequency 0 1] [lrange $real 0 1] [lrange $imaginary 0 1] 30e6} "*at least three*"
+    expect_error {model::two_pole $frequency [lrange $real 0 end-1] $imaginary 30e6} "*equal columns*"
+    expect_error {model::two_pole $frequency $real $imaginary 1e3} "*outside the sweep*"
+    expect_error {model::two_pole [lrange $frequency 0 60] [lrange $real 0 60] [lrange $imaginary 0 60] 30e6} "*does not fall*"
+}
+
+# delays of the model's own comparator equation at 20 and 100 mV, worked out for vs = 50 mV
+# and tau = 250 ps, must give those values back, and a swapped pair must fail
+check "comparator fit returns a known comparator" {
+    set low [expr {250e-12 * [model::crossing_time -0.03 0.02 0.05]}]
+    set high [expr {250e-12 * [model::crossing_time -0.03 0.1 0.05]}]
+    if {$low <= 1.5 * $high} { error "the known case has too little spread: $low, $high" }
+    set fit [model::comparator -0.03 0.02 $low 0.1 $high]
+    near [dict get $fit vs] 0.05 0.01
+    near [dict get $fit tau] 250e-12 0.01
+    set fast [model::comparator -0.03 0.02 [expr {0.5 * $low + 0.5 * $high}] 0.1 $high]
+    if {[dict get $fast vs] >= 0.05} { error "a smaller spread must give a smaller vs" }
+    expect_error {model::comparator -0.03 0.02 $high 0.1 $low} "*outside what the comparator model gives*"
+    expect_error {model::comparator -0.03 0.1 $low 0.02 $high} "*rising order*"
+    expect_error {model::comparator 0.03 0.02 $low 0.1 $high} "*rest input must be negative*"
+    expect_error {model::comparator -0.03 0.02 0 0.1 $high} "*must be positive*"
+}
+
+# the crossing integral against its closed form for a large T, where x^9 is small: 1 / T
+check "comparator crossing integral" {
+    near [model::crossing_time -1e3 1e3 1e-3] [expr {1.0 / 1.0}] 0.12
+    set slow [model::crossing_time -0.1 0.001 0.05]
+    set quick [model::crossing_time -0.1 0.1 0.05]
+    if {$slow <= $quick} { error "a smaller overdrive must be slower" }
+}
+
+check "step delay from the step's half to DET at half the supply" {
+    set data [dict create time {0 1e-9 2e-9 3e-9 4e-9} imon {0 0 100e-6 100e-6 100e-6} det {0 0 0 1.2 1.2} vdd {1.2 1.2 1.2 1.2 1.2}]
+    lassign [model::step_delay $data 100e-6] start detected
+    near $start 1.5e-9 0.001
+    near $detected 2.5e-9 0.001
+    expect_error {model::step_delay [dict remove $data det] 100e-6} "*no column*"
+    expect_error {model::step_delay [dict create time {0 1e-9} imon {0 0} det {0 0} vdd {1.2 1.2}] 100e-6} "*no rise crossing*"
+}
+
+check "value files must hold every name as a number" {
+    set path [file join $scratch values.txt]
+    write_file $path "vidle_v = 0.48\nvrst_v = 0.43\n"
+    near [dict get [model::read_values $path {vidle_v vrst_v}] vrst_v] 0.43 0.001
+    expect_error {model::read_values $path {vidle_v cmp_offset_v}} "*has no cmp_offset_v*"
+    write_file $path "vidle_v = nan\n"
+    expect_error {model::read_values $path {vidle_v}} "*not a number*"
+    expect_error {model::read_values [file join $scratch none.txt] {vidle_v}} "*no value file*"
 }
 
 puts "tests: $passed passed, $failed failed"

@@ -9,39 +9,15 @@ quenches the anode to VDDH, holds off, resets the anode onto a replica of its id
 and re-arms. The technique is the time-resolving active quenching circuit of Acconcia,
 Ghioni and Rech (see the departures below).
 
-```
-                                          VTHP VTHN
-                                            |   |
- ANODE --+--[tia_core]--OUT, OUTREF------->[ cmp ]--DETC-->[ seq ]---> DET, BUSY
- (SPAD)  |    ^     |                                      | | ^ ^ <--- ARM, HOMIN, HOTRIM
-         |  FB|     |XS                         EN <-------+ | | |
-         |    |     v                                        | [ dly ] x3 (hold-off, reset, settle)
-         |   [tia_amp]                               QON, RON|
-         |                                                   |
-         +---------------------[ qdrv: level shifter, MQ ]<--+
-         |                                                   |
-         +--[ rnet: MR, R, D ]<--RG--[ rdrv ]<-----------------+
-                   |
-                 VRST (replica of the idle anode level)
+The quench, hold-off and reset sequencing is done by transistors (the seq, dly, qdrv and
+rdrv leaves), as the specification asks, so the project has no synthesised logic, no
+SystemVerilog and no OpenROAD flow. The planted fault for the logic is therefore one in
+the sequencer's transistors (`en_release.patch`, below).
 
- bias: IBIAS -> mirror currents, VCAS, VRST, FBREP; qdrv: VQL, VDD presence
-```
+## Pins and datasheet
 
-## Pins
-
-| Pin | Direction | Level | Function |
-|---|---|---|---|
-| ANODE | inout | 0 to VDDH | SPAD anode: avalanche current in, quench and reset out |
-| DET | out | VDD | rises at detection (the timing edge), high for the hold-off |
-| BUSY | out | VDD | high from detection until re-armed, and while ARM is low |
-| VTHP, VTHN | in | VTHN 0.2 V, VTHP = VTHN + threshold | threshold V(VTHP) - V(VTHN), 50 to 400 mV; each pin sees 0.5 MOhm of poly to a comparator input and carries no signal current |
-| ARM | in | VDD | high arms; low holds the anode at VDDH and resets the sequencer |
-| HOMIN | in | VDD | high selects the minimum hold-off |
-| HOTRIM[2:0] | in | VDD | hold-off extension when HOMIN is low, monotonic in the code |
-| IBIAS | in | about 0.6 V | 10 uA reference current into the pin |
-| VDD | supply | 1.08 to 1.32 V | core, sg13_lv devices only |
-| VDDH | supply | 2.97 to 3.63 V | quench, sg13_hv devices only |
-| VSS | supply | 0 V | |
+The pins, the block diagram, the operating conditions and every figure with its limit,
+corner and source are in `doc/datasheet.rst`.
 
 ## Results
 
@@ -84,12 +60,11 @@ Figures from the spec check of `bash .ci/run` in a fresh clone of commit abcd00c
 ## Use
 
 The project needs `signoff`, the sign-off tool installed on this kind of machine, with
-xschem, ngspice 45 and the IHP SG13G2 kit under `PDK_ROOT`. Only a run whose last line is
-`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in
-`signoff/pending`, which is the one list of what is unmet or not built yet (the Verilog-A
-model and its planted fault among them). Magic draws the three leaves that have a layout,
-so the project also needs Magic and the KLayout Python module (`$PYTHON_EXE`, else
-`python3`).
+xschem, ngspice 45, OpenVAF (for the channel model) and the IHP SG13G2 kit under
+`PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
+means that everything that failed is listed in `signoff/pending`, which is the one list of
+what is unmet or not built yet. Magic draws the three leaves that have a layout, so the
+project also needs Magic and the KLayout Python module (`$PYTHON_EXE`, else `python3`).
 
 On a fresh machine:
 
@@ -104,20 +79,24 @@ at one corner, and `make block BENCH=seq_block CORNER=tt` one design-time block 
 `benches/design.toml`. Unknown bench or corner names and missing tools stop with an error.
 `make crossings` runs each block's shortest bench at the crossings of the supply,
 temperature and passive ranges (`benches/crossings.toml`, outside CI) and writes
-`doc/crossings.rst`.
+`doc/crossings.rst`. `make model` compiles `models/pickup.va`. `make records` runs the
+model and step benches at the four corners and then the model's records (count rate,
+time walk, jitter against threshold) into `doc/records.rst`, outside CI, and `make plots`
+draws the datasheet plots with gnuplot from `build/signoff/pickup` and `build/records`.
 
 ## Repository
 
 | Path | Contents |
 |---|---|
-| `xschem/` | the nine leaf schematics (bias, tia_core, tia_amp, cmp, seq, dly, qdrv, rdrv, rnet); tia_core, tia_amp and rnet are drawn as circuits, the other six are still lists of devices joined by labels |
+| `xschem/` | the nine leaf schematics (bias, tia_core, tia_amp, cmp, seq, dly, qdrv, rdrv, rnet), each drawn as a circuit with the reason for each size beside its device |
+| `models/` | `pickup.va`, the Verilog-A model of the channel (continuous time, no events), compiled by OpenVAF into `build/model/` |
 | `spice/` | hand-written levels above the leaves: `tia.spice`, `pickup.spice` (with estimated wire loads between blocks) |
 | `layout/` | Magic scripts of the drawn leaves (`tia_core.tcl`, `tia_amp.tcl`, `rnet.tcl`), `marks.py` (resistor layers that Magic does not write) and `png.py` (layout pictures) |
-| `benches/` | ngspice decks, their Tcl post scripts and `lib/` (SPAD model, pins, measurement library) |
+| `benches/` | ngspice decks, their Tcl post scripts, `lib/` (SPAD model, pins, measurement library), and `model.tcl` with `model/` (the model bench: block decks, parameter fits and the model run) |
 | `signoff/` | `pickup.toml`, one configuration for each drawn leaf (`tia_core.toml`, `tia_amp.toml`, `rnet.toml`), the locked limits and corners, and `pending` |
 | `tests/` | `run.tcl` (measurement tests), `cases/` (the rppd noise deck) and `faults/` (planted faults, applied by signoff to a copy) |
-| `scripts/` | `results.tcl` (results of a run into this file and the datasheet), `plots.tcl` (datasheet plots, needs gnuplot), `crossings.tcl` (crossing table) |
-| `doc/` | design review table, design failures, crossing table, datasheet, its plots and the layout pictures |
+| `scripts/` | `results.tcl` (results of a run into this file and the datasheet), `plots.tcl` (datasheet plots, needs gnuplot), `records.tcl` (the model's records), `crossings.tcl` (crossing table) |
+| `doc/` | datasheet, its plots and the layout pictures, the model's records, design review table, design failures and crossing table |
 
 ## Departures from the original circuit
 
@@ -200,7 +179,7 @@ copy and passes without it.
 | I_B mirror ratio slipped in the TIA, in the schematic and the layout script alike | `ib_mirror.patch` | rin_1mhz |
 | EN released at the end of the hold-off instead of after the reset | `en_release.patch` | function_vth50, the photon cycle at a 50 mV threshold at tt |
 | a matching dummy dropped from the tia_core layout script | `layout_dummy.patch` | lvs of `signoff/tia_core.toml` |
-| M6 width halved, caught by the model's own delay row | not built | listed in `signoff/pending` |
+| M6 width halved in the TIA's output mirror, in the schematic and the layout script alike: the extracted transimpedance falls from 1.95 kOhm to 0.38 kOhm at tt, and neither the model nor the transistors reach the 100 mV threshold on the 100 uA step | `m6_halved.patch` | model_delay_own, the model's own delay |
 
 ## Simulation notes
 
