@@ -15,6 +15,8 @@ OSDI    := build/model/pickup.osdi
 
 BENCH ?= cycle
 CORNER ?= tt
+PLOT_RUN ?= build/signoff/pickup
+PLOT_NAME ?= the runs of commit $(shell git rev-parse --short HEAD) on $(shell date +%Y-%m-%d)
 
 .PHONY: all netlist layout model sim block main test signoff crossings records plots tools clean
 
@@ -88,7 +90,7 @@ records: netlist layout model
 	tclsh scripts/records.tcl build/records/run doc/records.rst "the run of commit $$(git rev-parse --short HEAD) on $$(date +%Y-%m-%d)"
 
 plots:
-	tclsh scripts/plots.tcl build/signoff/pickup build/records
+	tclsh scripts/plots.tcl $(PLOT_RUN) build/records "$(PLOT_NAME)"
 
 clean:
 	rm -rf build

@@ -68,6 +68,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     puts "# worst HV stress: [dict get $stress hv_worst] [format %.3f [dict get $stress hv_max]] V"
     measure::report lv_max_v [dict get $stress lv_max]
     puts "# worst LV stress: [dict get $stress lv_worst] [format %.3f [dict get $stress lv_max]] V"
+    measure::report hbt_vce_max_v [dict get $stress hbt_max]
     foreach {name peak} [dict get $stress violations] {
         puts "# $name reached [format %.3f $peak] V"
     }

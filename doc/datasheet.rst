@@ -378,11 +378,26 @@ minimum hold-off. ``doc/records.rst`` holds its count-rate, time-walk and jitter
 Curves
 ------
 
-The plots are written by ``scripts/plots.tcl`` from the run named above.
+``make plots`` writes these with gnuplot (``scripts/plots.tcl``). The photon cycle and the
+hold-off codes come from the cycle and train benches at tt, the step and the noise density
+from the step bench at tt of the records run, and the count rate and time walk from the
+model in that run (``doc/records.rst`` names it). All transistor curves have tia_core,
+tia_amp and rnet extracted and the other leaves schematic.
+
+.. plots begin
+.. plots end
 
 .. image:: cycle_tt.png
 
 .. image:: holdoff_tt.png
+
+.. image:: step_tt.png
+
+.. image:: noise_tt.png
+
+.. image:: count_rate.png
+
+.. image:: time_walk.png
 
 Layout
 ------

@@ -1,13 +1,16 @@
-# usage: tclsh scripts/plots.tcl RUN_FOLDER RECORDS_FOLDER
-# RUN_FOLDER is a signoff output folder with the cycle, train and step benches at tt, such as
-# build/signoff/pickup; RECORDS_FOLDER is build/records after make records; the PNG files go to doc/
+# usage: tclsh scripts/plots.tcl RUN_FOLDER RECORDS_FOLDER RUN_NAME
+# RUN_FOLDER is a signoff output folder with the cycle and train benches at tt, such as
+# build/signoff/pickup; RECORDS_FOLDER is build/records after make records, whose run
+# holds the step bench; the PNG files go to doc/
 set root [file normalize [file join [file dirname [info script]] ..]]
-if {[llength $argv] != 2} {
-    puts stderr "usage: tclsh scripts/plots.tcl RUN_FOLDER RECORDS_FOLDER"
+if {[llength $argv] != 3} {
+    puts stderr "usage: tclsh scripts/plots.tcl RUN_FOLDER RECORDS_FOLDER RUN_NAME"
     exit 2
 }
 set run [file normalize [lindex $argv 0]]
 set records [file normalize [lindex $argv 1]]
+set run_name [lindex $argv 2]
+source [file join $root scripts splice.tcl]
 if {[auto_execok gnuplot] eq {}} {
     puts stderr "error: gnuplot not found"
     exit 1
@@ -90,7 +93,7 @@ set yrange \[0:*\]
 plot '$data' u 1:2 w lp pt 7 lw 2 notitle
 "
 # STEP RESPONSE AT TT
-set step [require [file join $run spec step tt step_tran.dat]]
+set step [require [file join $records run spec step tt step_tran.dat]]
 lassign [columns $step {imon det outref out}] imon det outref out
 gnuplot "
 set terminal png size 900,560 font ',10'
@@ -106,7 +109,7 @@ unset multiplot
 "
 
 # NOISE DENSITY AT TT
-set noise [require [file join $run spec step tt step_noise.dat]]
+set noise [require [file join $records run spec step tt step_noise.dat]]
 lassign [columns $noise {onoise_spectrum}] density
 gnuplot "
 set terminal png size 600,400 font ',10'
@@ -143,4 +146,6 @@ set xlabel 'avalanche current (mA)'
 set ylabel 'delay to DET (ns)'
 plot '$walk' u 1:2 w lp pt 7 lw 2 t 'tt', '' u 1:3 w lp pt 5 t 'ss_hot', '' u 1:4 w lp pt 9 t 'ss_cold', '' u 1:5 w lp pt 11 t 'ff_cold'
 "
-puts "doc/cycle_tt.png, holdoff_tt.png, step_tt.png, noise_tt.png from $run; count_rate.png and time_walk.png from $records"
+# RUN NAME IN THE DATASHEET
+splice [file join $root doc datasheet.rst] ".. plots begin" ".. plots end" "\nThe plots below were made from $run_name.\n"
+puts "doc/cycle_tt.png and holdoff_tt.png from $run; step_tt.png, noise_tt.png, count_rate.png and time_walk.png from $records"

@@ -3,6 +3,7 @@
 # (make records); OUTPUT is the record document, rewritten by this script.
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches model.tcl]
+source [file join $root scripts splice.tcl]
 
 if {[llength $argv] != 3} {
     puts stderr "usage: tclsh scripts/records.tcl RUN_FOLDER OUTPUT RUN_NAME"
@@ -238,18 +239,5 @@ foreach {name label} {transistor_delay_ns "transistor delay (ns)" delay_ns "mode
     }
 }
 set path [file join $root doc datasheet.rst]
-set channel [open $path]
-set old [read $channel]
-close $channel
-set begin ".. model begin"
-set end ".. model end"
-set first [string first $begin $old]
-set last [string first $end $old]
-if {$first < 0 || $last < $first} {
-    puts stderr "error: $path has no $begin ... $end markers"
-    exit 1
-}
-set channel [open $path w]
-puts -nonewline $channel "[string range $old 0 [expr {$first + [string length $begin] - 1}]]\n\n[join $lines \n]\n\n[string range $old $last end]"
-close $channel
+splice $path ".. model begin" ".. model end" "\n[join $lines \n]\n"
 puts "records: $output and the model table of $path from $run"

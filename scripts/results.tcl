@@ -7,6 +7,7 @@ if {[llength $argv] != 2} {
     exit 2
 }
 lassign $argv run name
+source [file join $root scripts splice.tcl]
 
 proc slurp {path} {
     if {![file readable $path]} {
@@ -19,19 +20,6 @@ proc slurp {path} {
     return $text
 }
 
-proc splice {path begin end text} {
-    set old [slurp $path]
-    set first [string first $begin $old]
-    set last [string first $end $old]
-    if {$first < 0 || $last < $first} {
-        puts stderr "error: $path has no $begin ... $end markers"
-        exit 1
-    }
-    set new "[string range $old 0 [expr {$first + [string length $begin] - 1}]]\n$text\n[string range $old $last end]"
-    set channel [open $path w]
-    puts -nonewline $channel $new
-    close $channel
-}
 
 # ROW TO BENCH: the about text (or name) of each row and the bench of its figure
 set benches {}

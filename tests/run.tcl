@@ -193,15 +193,16 @@ check "overlap of two pulses" {
 # CHANNEL OUTCOMES
 # a clean photon cycle drawn by hand, then the same with one fault at a time; the stress
 # tables are cut down to one device of each kind for these cases
-set full_tables [list $channel::hv_devices $channel::lv_devices $channel::lv_extra_nodes]
+set full_tables [list $channel::hv_devices $channel::lv_devices $channel::lv_extra_nodes $channel::hbt_devices]
 proc small_tables {} {
     set channel::hv_devices {xmq qg anode vddh}
     set channel::lv_devices {xml1 set sa 0}
     set channel::lv_extra_nodes {xs}
+    set channel::hbt_devices {xqa k8 e8}
 }
 proc full_tables {} {
     global full_tables
-    lassign $full_tables channel::hv_devices channel::lv_devices channel::lv_extra_nodes
+    lassign $full_tables channel::hv_devices channel::lv_devices channel::lv_extra_nodes channel::hbt_devices
 }
 
 # columns of a data dictionary from a list of rows
@@ -220,7 +221,7 @@ proc columns {names rows} {
 proc synthetic_cycle {args} {
     set faults $args
     set names {time anode det busy detc arm qg rg rm vdd vddh ivdd ivddh en vql
-        v(qg) v(anode) v(vddh) v(set) v(sa) v(xs)}
+        v(qg) v(anode) v(vddh) v(set) v(sa) v(xs) v(k8) v(e8)}
     set rows {}
     for {set step 0} {$step <= 300} {incr step} {
         set t [expr {$step * 0.1e-9}]
@@ -254,8 +255,9 @@ proc synthetic_cycle {args} {
             if {$t >= 11e-9 && $t < 12e-9} { set rm 0.1 }
         }
         set vql [expr {"drift" in $faults ? 0.3 + 0.01 * $t / 30e-9 : 0.3}]
+        set collector [expr {"high_vce" in $faults && $t >= 12e-9 && $t < 12.5e-9 ? 2.9 : 2.0}]
         lappend rows [list $t $anode $det $busy $detc 1.2 $qg $rg $rm 1.2 3.3 -1e-3 -1e-5 $en $vql \
-            $gate $anode 3.3 1.2 $sa $lv]
+            $gate $anode 3.3 1.2 $sa $lv $collector 0.3]
     }
     return [columns $names $rows]
 }
@@ -277,7 +279,7 @@ check "a drive dip before the reset does not open the restore window" {
     set result [channel::check [synthetic_cycle gate_blip] $cycle_events {4e-9 9e-9}]
     near [lindex [dict get $result restores] 0] -0.04 0.01
 }
-foreach fault {extra_det overlap high_lv high_lv_pair high_hv low_anode stuck_en} {
+foreach fault {extra_det overlap high_lv high_lv_pair high_hv high_vce low_anode stuck_en} {
     check "a cycle with $fault counts an error" {
         set result [channel::check [synthetic_cycle $fault] $cycle_events {4e-9 9e-9}]
         if {[dict get $result errors] < 1} { error "no error counted" }
@@ -295,6 +297,14 @@ check "the worst LV stress names its node or pair" {
     set result [channel::check [synthetic_cycle high_lv_pair] $cycle_events {4e-9 9e-9}]
     near [dict get $result stress lv_max] 1.8 1e-9
     if {[dict get $result stress lv_worst] ne "xml1 gate-drain"} { error "worst [dict get $result stress lv_worst]" }
+}
+check "the worst HBT stress names its device, below and above the limit" {
+    set result [channel::check [synthetic_cycle] $cycle_events {4e-9 9e-9}]
+    near [dict get $result stress hbt_max] 1.7 1e-9
+    set result [channel::check [synthetic_cycle high_vce] $cycle_events {4e-9 9e-9}]
+    near [dict get $result stress hbt_max] 2.6 1e-9
+    if {[dict get $result stress hbt_worst] ne "xqa collector-emitter"} { error "worst [dict get $result stress hbt_worst]" }
+    expect_error {channel::check [dict remove [synthetic_cycle] v(e8)] $cycle_events {4e-9 9e-9}} "*no column v(e8)*"
 }
 check "VQL drift over the idle window" {
     set result [channel::check [synthetic_cycle drift] $cycle_events {4e-9 9e-9}]
@@ -369,6 +379,26 @@ check "the tables name every HV device of the netlists" {
     }
     if {$count != [llength $devices]} {
         error "$count HV devices in the netlists, [llength $devices] in the table"
+    }
+}
+
+check "the tables name every HBT of the netlists" {
+    set devices {}
+    foreach {device collector emitter} $channel::hbt_devices { lappend devices $device }
+    set count 0
+    foreach {cell instance} {bias xchan.xbias tia_core xchan.xtia.xcore qdrv xchan.xquench
+        rdrv xchan.xresetdrv rnet xchan.xresetnet} {
+        set channel [open [file join $root build netlist $cell.spice]]
+        foreach line [split [read $channel] \n] {
+            if {[regexp {^(X\S+)\s.*\snpn13G2} $line -> name]} {
+                incr count
+                if {"$instance.[string tolower $name]" ni $devices} { error "$cell $name is not in the table" }
+            }
+        }
+        close $channel
+    }
+    if {$count != [llength $devices]} {
+        error "$count HBTs in the netlists, [llength $devices] in the table"
     }
 }
 

@@ -1,6 +1,8 @@
 namespace eval channel {
     variable lv_limit 1.65
     variable hv_limit 3.3
+    # maximum collector-emitter voltage of npn13G2v in the kit's model card
+    variable hbt_limit 2.5
     variable anode_quenched 1.9
     variable idle_tolerance 0.020
     variable detect_window 1.5e-9
@@ -155,6 +157,14 @@ namespace eval channel {
         xchan.xcmp.xm2               xchan.outref             xchan.xcmp.d2            xchan.xcmp.tail
     }
 
+    # Every npn13G2v of the channel (the VQL reference): collector and emitter nodes, held to
+    # hbt_limit
+    variable hbt_devices {
+        xchan.xquench.xqa1           xchan.xquench.s2         xchan.xquench.e1
+        xchan.xquench.xqa2           xchan.xquench.k8         xchan.xquench.e8
+        xchan.xquench.xqa3           xchan.xquench.k8         xchan.xquench.e8
+    }
+
     # The coupling capacitor pulls OUT below VSS during an avalanche, so OUT and OUTREF are
     # held between the terminals of the devices on them (the comparator's input pair) and
     # not against the rails.
@@ -187,10 +197,14 @@ proc channel::vectors {} {
     variable roles
     variable hv_devices
     variable lv_devices
+    variable hbt_devices
     set vectors [dict values $roles]
     set nodes {}
     foreach {device gate drain source} [concat $hv_devices $lv_devices] {
         lappend nodes $gate $drain $source
+    }
+    foreach {device collector emitter} $hbt_devices {
+        lappend nodes $collector $emitter
     }
     foreach node [concat $nodes [lv_nodes]] {
         if {$node ne "0" && "v($node)" ni $vectors} { lappend vectors "v($node)" }
@@ -244,13 +258,15 @@ proc channel::peak_difference {a b} {
 }
 
 # Peak |VGS| and |VGD| of every HV device, peak voltage between every pair of terminals
-# of the interface LV devices, and every LV node against VSS and VDD. Any column that
-# the tables name and the data lacks is an error.
+# of the interface LV devices, every LV node against VSS and VDD, and the peak |VCE| of
+# every HBT. Any column that the tables name and the data lacks is an error.
 proc channel::stress {data} {
     variable hv_devices
     variable lv_devices
+    variable hbt_devices
     variable hv_limit
     variable lv_limit
+    variable hbt_limit
 
     set data [derive $data]
     set time [measure::column $data time]
@@ -307,11 +323,25 @@ proc channel::stress {data} {
         }
     }
 
-    if {$hv_max == -inf || $lv_max == -inf} {
-        error "channel: the stress tables hold no HV device or no LV node"
+    # HBT COLLECTOR-EMITTER
+    set hbt_max -inf
+    set hbt_worst {}
+    foreach {device collector emitter} $hbt_devices {
+        set peak [peak_difference [node_column $data $collector $zero $device] [node_column $data $emitter $zero $device]]
+        if {$peak > $hbt_max} {
+            set hbt_max $peak
+            set hbt_worst "$device collector-emitter"
+        }
+        if {$peak > $hbt_limit} {
+            lappend violations "$device collector-emitter" $peak
+        }
+    }
+
+    if {$hv_max == -inf || $lv_max == -inf || $hbt_max == -inf} {
+        error "channel: the stress tables hold no HV device, no LV node or no HBT"
     }
     return [dict create hv_max $hv_max hv_worst $hv_worst lv_max $lv_max lv_worst $lv_worst \
-        violations $violations]
+        hbt_max $hbt_max hbt_worst $hbt_worst violations $violations]
 }
 
 # The data holds the columns of the roles and of the stress tables. Events are {time kind}
@@ -547,6 +577,7 @@ proc channel::diagnostics {result} {
     puts "# worst HV stress: [dict get $stress hv_worst] [format %.3f [dict get $stress hv_max]] V"
     measure::report lv_max_v [dict get $stress lv_max]
     puts "# worst LV stress: [dict get $stress lv_worst] [format %.3f [dict get $stress lv_max]] V"
+    measure::report hbt_vce_max_v [dict get $stress hbt_max]
     measure::report vql_drift_mv [expr {[dict get $result vql_drift] * 1e3}]
     measure::report overlap_ps [expr {[dict get $result overlap] * 1e12}]
     foreach note [dict get $result notes] {

@@ -19,5 +19,5 @@ set channel_vectors = ( v(anode) v(det) v(busy) v(arm) v(vdd) v(vddh) i(vvdd) i(
 + v(xchan.xresetdrv.set) v(xchan.xresetdrv.rst) v(xchan.ron) v(xchan.xresetdrv.c1)
 + v(xchan.xresetdrv.so) v(xchan.xtia.x1) v(xchan.xtia.xamp.ss) v(xchan.pt) v(xchan.xtia.fb)
 + v(xchan.out) v(xchan.xcmp.d1) v(xchan.xcmp.tail) v(xchan.outref) v(xchan.xcmp.d2)
-+ v(xchan.xtia.xo) v(xchan.vrst) v(xchan.fbrep) )
++ v(xchan.xquench.e1) v(xchan.xquench.e8) v(xchan.xtia.xo) v(xchan.vrst) v(xchan.fbrep) )
 .endc

@@ -168,6 +168,19 @@ the rows' ranges are from the same runs. A planted fault drops one matching dumm
 
 ![tia_core](doc/layout_tia_core.png) ![tia_amp](doc/layout_tia_amp.png) ![rnet](doc/layout_rnet.png)
 
+## Channel model
+
+`models/pickup.va` is the whole channel in Verilog-A with no events: an input resistance
+with a two-pole transimpedance, a comparator that integrates tanh of its input, and the
+quench, hold-off and reset as continuous relaxations of the anode. The model bench
+(`benches/model.tcl`) takes every parameter from block decks that it runs on the same
+netlists at the corner of the run (the armed front end, the comparator alone, the channel
+on the 100 uA step), runs the model on that step and prints its delay and its error
+against the transistors (rows model_delay and model_delay_own). `make records` uses it for
+the count rate, time walk and jitter records in `doc/records.rst`, which are too long for
+CI. The datasheet lists its equations, its parameters at each corner and what it leaves
+out.
+
 ## Planted faults
 
 Each fault is a patch under `tests/faults/` that signoff applies to a copy of the project
