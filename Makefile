@@ -84,10 +84,10 @@ crossings: netlist layout
 	-signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 5 --out build/crossings
 	tclsh scripts/crossings.tcl build/crossings doc/crossings.rst "the run of commit $$(git rev-parse --short HEAD) on $$(date +%Y-%m-%d)"
 
-# outside CI: the model's records at the four corners, into doc/records.rst, and the datasheet plots
+# outside CI: the model's records at the four corners, into doc/records.md, and the datasheet plots
 records: netlist layout model
 	signoff sim $(CONFIG) model step --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 4 --out build/records/run
-	tclsh scripts/records.tcl build/records/run doc/records.rst "the run of commit $$(git rev-parse --short HEAD) on $$(date +%Y-%m-%d)"
+	tclsh scripts/records.tcl build/records/run doc/records.md "the run of commit $$(git rev-parse --short HEAD) on $$(date +%Y-%m-%d)"
 
 plots:
 	tclsh scripts/plots.tcl $(PLOT_RUN) build/records "$(PLOT_NAME)"

@@ -365,15 +365,110 @@ every parameter at the corner of the run, from the same netlists as the other be
 
 The same channel transient gives the transistor delay, and the model then runs the same
 step. The table lists the parameters and the comparison at each corner (make records,
-``build/records/run``, run named in ``doc/records.rst``; TIA and rnet extracted).
+``build/records/run``, run named in ``doc/records.md``; TIA and rnet extracted).
 
 .. model begin
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - rin (ohm)
+     - 93.0
+     - 132.7
+     - 95.0
+     - 70.8
+   * - cin (fF)
+     - 568
+     - 569
+     - 560
+     - 571
+   * - vidle (V)
+     - 0.480
+     - 0.487
+     - 0.559
+     - 0.460
+   * - zt (kOhm)
+     - 1.952
+     - 2.014
+     - 1.930
+     - 1.833
+   * - f0 (GHz)
+     - 0.758
+     - 0.616
+     - 0.734
+     - 0.891
+   * - q
+     - 0.573
+     - 0.613
+     - 0.546
+     - 0.539
+   * - vth (mV)
+     - 97.2
+     - 94.8
+     - 102.8
+     - 95.2
+   * - vs (mV)
+     - 51.9
+     - 57.3
+     - 54.9
+     - 54.5
+   * - tau (ps)
+     - 257
+     - 326
+     - 292
+     - 213
+   * - tlogic (ps)
+     - 79
+     - 123
+     - 118
+     - 54
+   * - tquench (ns)
+     - 2.65
+     - 3.39
+     - 3.80
+     - 2.06
+   * - tbusy (ns)
+     - 9.96
+     - 13.22
+     - 13.47
+     - 7.64
+   * - gquench (mS)
+     - 10.55
+     - 7.92
+     - 10.85
+     - 13.09
+   * - greset (mS)
+     - 8.19
+     - 5.83
+     - 7.08
+     - 11.14
+   * - transistor delay (ns)
+     - 1.037
+     - 1.283
+     - 1.173
+     - 0.8984
+   * - model delay (ns)
+     - 1.001
+     - 1.266
+     - 1.16
+     - 0.8598
+   * - model error (ps)
+     - 35.86
+     - 17.29
+     - 12.32
+     - 38.56
+
 .. model end
 
 The model is checked against the transistors on the delay of the 100 uA step at a 100 mV
 threshold only. It has no noise, no output limit and no threshold drift with the photon
 rate (the coupling capacitor is not modelled), and its sequence timings are those of the
-minimum hold-off. ``doc/records.rst`` holds its count-rate, time-walk and jitter records.
+minimum hold-off. ``doc/records.md`` holds its count-rate, time-walk and jitter records.
 
 Curves
 ------
@@ -381,7 +476,7 @@ Curves
 ``make plots`` writes these with gnuplot (``scripts/plots.tcl``). The photon cycle and the
 hold-off codes come from the cycle and train benches at tt, the step and the noise density
 from the step bench at tt of the records run, and the count rate and time walk from the
-model in that run (``doc/records.rst`` names it). All transistor curves have tia_core,
+model in that run (``doc/records.md`` names it). All transistor curves have tia_core,
 tia_amp and rnet extracted and the other leaves schematic.
 
 .. plots begin

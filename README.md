@@ -81,7 +81,7 @@ at one corner, and `make block BENCH=seq_block CORNER=tt` one design-time block 
 temperature and passive ranges (`benches/crossings.toml`, outside CI) and writes
 `doc/crossings.rst`. `make model` compiles `models/pickup.va`. `make records` runs the
 model and step benches at the four corners and then the model's records (count rate,
-time walk, jitter against threshold) into `doc/records.rst`, outside CI, and `make plots`
+time walk, jitter against threshold) into `doc/records.md`, outside CI, and `make plots`
 draws the datasheet plots with gnuplot from `build/signoff/pickup` and `build/records`.
 
 ## Repository
@@ -177,7 +177,7 @@ quench, hold-off and reset as continuous relaxations of the anode. The model ben
 netlists at the corner of the run (the armed front end, the comparator alone, the channel
 on the 100 uA step), runs the model on that step and prints its delay and its error
 against the transistors (rows model_delay and model_delay_own). `make records` uses it for
-the count rate, time walk and jitter records in `doc/records.rst`, which are too long for
+the count rate, time walk and jitter records in `doc/records.md`, which are too long for
 CI. The datasheet lists its equations, its parameters at each corner and what it leaves
 out.
 
@@ -192,7 +192,7 @@ copy and passes without it.
 | I_B mirror ratio slipped in the TIA, in the schematic and the layout script alike | `ib_mirror.patch` | rin_1mhz |
 | EN released at the end of the hold-off instead of after the reset | `en_release.patch` | function_vth50, the photon cycle at a 50 mV threshold at tt |
 | a matching dummy dropped from the tia_core layout script | `layout_dummy.patch` | lvs of `signoff/tia_core.toml` |
-| M6 width halved in the TIA's output mirror, in the schematic and the layout script alike: the extracted transimpedance falls from 1.95 kOhm to 0.38 kOhm at tt, and neither the model nor the transistors reach the 100 mV threshold on the 100 uA step | `m6_halved.patch` | model_delay_own, the model's own delay |
+| M6 width halved in the TIA's output mirror, in the schematic and the layout script alike. In a copy with the patch, the model bench's AC run at tt gives a transimpedance of 0.38 kOhm instead of 1.95 kOhm, the 100 uA step no longer reaches the 100 mV threshold, and the bench gives no delay at any corner | `m6_halved.patch` | model_delay_own, the model's own delay |
 
 ## Simulation notes
 
