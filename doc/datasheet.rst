@@ -480,6 +480,9 @@ model in that run (``doc/records.md`` names it). All transistor curves have tia_
 tia_amp and rnet extracted and the other leaves schematic.
 
 .. plots begin
+
+The plots below were made from the cycle and train runs of commit d71f145 at tt and the records run named in doc/records.md (2026-12-21).
+
 .. plots end
 
 .. image:: cycle_tt.png

@@ -51,7 +51,7 @@ proc columns {path names} {
 set cycle [require [file join $run spec cycle tt cycle.dat]]
 lassign [columns $cycle {v(anode) v(xchan.vrst) v(det) v(busy) v(xchan.detc)}] anode vrst det busy detc
 gnuplot "
-set terminal png size 900,560 font ',10'
+set terminal png size 900,560 font ',10' noenhanced
 set output '[file join $root doc cycle_tt.png]'
 set multiplot layout 2,1 title 'Photon cycle at tt (schematic, cycle bench)'
 set grid
@@ -82,7 +82,7 @@ set channel [open $data w]
 puts $channel [join $rows \n]
 close $channel
 gnuplot "
-set terminal png size 600,400 font ',10'
+set terminal png size 600,400 font ',10' noenhanced
 set output '[file join $root doc holdoff_tt.png]'
 set title 'Hold-off against HOTRIM, HOMIN low, tt (schematic, train bench)'
 set grid
@@ -96,7 +96,7 @@ plot '$data' u 1:2 w lp pt 7 lw 2 notitle
 set step [require [file join $records run spec step tt step_tran.dat]]
 lassign [columns $step {imon det outref out}] imon det outref out
 gnuplot "
-set terminal png size 900,560 font ',10'
+set terminal png size 900,560 font ',10' noenhanced
 set output '[file join $root doc step_tt.png]'
 set multiplot layout 2,1 title '100 uA step at a 100 mV threshold, tt (step bench)'
 set grid
@@ -112,7 +112,7 @@ unset multiplot
 set noise [require [file join $records run spec step tt step_noise.dat]]
 lassign [columns $noise {onoise_spectrum}] density
 gnuplot "
-set terminal png size 600,400 font ',10'
+set terminal png size 600,400 font ',10' noenhanced
 set output '[file join $root doc noise_tt.png]'
 set title 'Output noise density, OUTREF - OUT, armed, tt (step bench, .noise)'
 set grid
@@ -125,24 +125,27 @@ plot '$noise' u 1:(\$$density*1e9) w l lw 2 notitle
 # COUNT RATE AND TIME WALK FROM THE MODEL
 set rate [require [file join $records count_rate.dat]]
 gnuplot "
-set terminal png size 600,400 font ',10'
+set terminal png size 600,400 font ',10' noenhanced
 set output '[file join $root doc count_rate.png]'
 set title 'Output count rate, 1 mA photons (model, make records)'
 set grid
 set logscale xy
 set xlabel 'photon arrival rate (Mcps)'
 set ylabel 'output rate (Mcps)'
+set xrange \[0.7:150\]
+set yrange \[0.7:150\]
 set key left top
 plot '$rate' u 1:2 w lp pt 7 lw 2 t 'tt', '' u 4:5 w lp pt 5 t 'ss_hot', '' u 7:8 w lp pt 9 t 'ss_cold', '' u 10:11 w lp pt 11 t 'ff_cold', '' u 1:3 w l dt 2 t 'n / (1 + n T), tt'
 "
 set walk [require [file join $records time_walk.dat]]
 gnuplot "
-set terminal png size 600,400 font ',10'
+set terminal png size 600,400 font ',10' noenhanced
 set output '[file join $root doc time_walk.png]'
 set title 'Delay against avalanche current, 100 mV threshold (model, make records)'
 set grid
 set logscale x
 set xlabel 'avalanche current (mA)'
+set xrange \[0.08:2.5\]
 set ylabel 'delay to DET (ns)'
 plot '$walk' u 1:2 w lp pt 7 lw 2 t 'tt', '' u 1:3 w lp pt 5 t 'ss_hot', '' u 1:4 w lp pt 9 t 'ss_cold', '' u 1:5 w lp pt 11 t 'ff_cold'
 "
