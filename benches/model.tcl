@@ -4,6 +4,7 @@ namespace eval model {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable spad_cap 2e-12
     variable step_current 100e-6
+    variable avalanche_current 1e-3
 }
 
 # RUN A DECK
@@ -186,6 +187,7 @@ proc model::run {directory header netlist osdi} {
     variable root
     variable spad_cap
     variable step_current
+    variable avalanche_current
     set cells [list $header $netlist [file join $root spice tia.spice] [file join $root spice pickup.spice]]
 
     # TIA: input resistance, two poles, threshold
@@ -226,13 +228,15 @@ proc model::run {directory header netlist osdi} {
     set high [expr {[measure::first_crossing $time [measure::column $tran detc_high] $half rise $edge] - $edge}]
     set comparator [comparator [expr {$offset - 0.03}] [expr {0.02 + $offset}] $low [expr {0.1 + $offset}] $high]
 
-    # CHANNEL: transistor delay, logic delay and the busy phases
-    simulate $directory channel [concat $cells [file join $root benches model channel.sp]]
-    set channel [measure::read [file join $directory channel_tran.dat]]
+    # CHANNEL: logic delay and busy phases on a 1 mA avalanche, transistor delay on the step
+    set channel_deck [file join $root benches model channel.sp]
+    simulate $directory avalanche [concat $cells $channel_deck] \
+        [list ".param ipk=$avalanche_current" ".control\nset output = avalanche.dat\n.endc"]
+    set channel [measure::read [file join $directory avalanche.dat]]
     set time [measure::column $channel time]
     set half [expr {0.5 * [lindex [measure::column $channel vdd] 0]}]
-    if {[catch {step_delay $channel $step_current} times]} {
-        error "model: the transistor channel gives no DET on the step ($times)"
+    if {[catch {step_delay $channel $avalanche_current} times]} {
+        error "model: the transistor channel gives no DET on a 1 mA avalanche ($times)"
     }
     lassign $times start detected
     set compared [measure::first_crossing $time [measure::column $channel detc] $half rise $start]
@@ -253,7 +257,15 @@ proc model::run {directory header netlist osdi} {
         gquench [expr {$capacitance * log(9) / ($rise90 - $rise10)}] \
         greset [expr {$capacitance * log(9) / ($fall10 - $fall90)}] \
         vddh $::env(SIGNOFF_VDDH) vrst [dict get $op vrst_v] vdd $::env(SIGNOFF_VDD)]
-    set transistor [expr {$detected - $start}]
+
+    # no transistor delay when the channel gives no DET on the step, so the error row gets no value
+    simulate $directory step [concat $cells $channel_deck] \
+        [list ".param ipk=$step_current" ".control\nset output = step.dat\n.endc"]
+    set transistor {}
+    if {![catch {step_delay [measure::read [file join $directory step.dat]] $step_current} times]} {
+        lassign $times start detected
+        set transistor [expr {$detected - $start}]
+    }
 
     # MODEL ON THE SAME STEP
     set card ".model channel pickup"
@@ -264,24 +276,27 @@ proc model::run {directory header netlist osdi} {
     simulate $directory model [list $header [file join $root benches model model.sp]] \
         [list $card ".param ipk=$step_current"]
     set data [measure::read [file join $directory model_tran.dat]]
-    if {[catch {step_delay $data $step_current} times]} {
-        error "model: the model gives no DET on the step, zt [dict get $parameters zt] ohm against vth [dict get $parameters vth] V ($times)"
-    }
-    lassign $times start detected
-    set delay [expr {$detected - $start}]
-
-    # the model must clear, restore the anode and re-arm before the run ends
     set time [measure::column $data time]
     set det [measure::column $data det]
     set half [expr {0.5 * [lindex [measure::column $data vdd] 0]}]
-    set rises [llength [measure::crossings $time $det $half rise]]
+    set start [measure::first_crossing $time [measure::column $data imon] [expr {0.5 * $step_current}] rise]
+    set rises [measure::crossings $time $det $half rise $start]
+    if {[llength $rises] == 0} {
+        # the delay is then longer than the rest of the run, which is what the row is given
+        set delay [expr {[lindex $time end] - $start}]
+        return [dict create parameters $parameters transistor $transistor model $delay model_busy {} bound 1]
+    }
+    set detected [lindex $rises 0]
+    set delay [expr {$detected - $start}]
+
+    # the model must clear, restore the anode and re-arm before the run ends
     set falls [llength [measure::crossings $time $det $half fall]]
     set restore [expr {[lindex [measure::column $data anode] end] - $vidle}]
-    if {$rises != 1 || $falls != 1 || abs($restore) > 0.01} {
-        error "model: $rises DET rises and $falls falls on one step, anode [expr {$restore * 1e3}] mV from idle at the end"
+    if {[llength $rises] != 1 || $falls != 1 || abs($restore) > 0.01} {
+        error "model: [llength $rises] DET rises and $falls falls on one step, anode [expr {$restore * 1e3}] mV from idle at the end"
     }
     set model_busy [expr {[measure::first_crossing $time $det $half fall $detected] - $detected}]
-    return [dict create parameters $parameters transistor $transistor model $delay model_busy $model_busy]
+    return [dict create parameters $parameters transistor $transistor model $delay model_busy $model_busy bound 0]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
@@ -301,9 +316,18 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         exit 1
     }
     set parameters [dict get $result parameters]
-    measure::report delay_error_ps [expr {abs([dict get $result model] - [dict get $result transistor]) * 1e12}]
+    set transistor [dict get $result transistor]
+    if {[dict get $result bound]} {
+        puts "# the model gives no DET on the step: delay_ns is the rest of the run, a lower bound"
+    } elseif {$transistor ne {}} {
+        measure::report delay_error_ps [expr {abs([dict get $result model] - $transistor) * 1e12}]
+    }
+    if {$transistor eq {}} {
+        puts "# the transistor channel gives no DET on the step, so there is no delay error"
+    } else {
+        measure::report transistor_delay_ns [expr {$transistor * 1e9}]
+    }
     measure::report delay_ns [expr {[dict get $result model] * 1e9}]
-    measure::report transistor_delay_ns [expr {[dict get $result transistor] * 1e9}]
     measure::report rin_ohm [dict get $parameters rin]
     measure::report zt_kohm [expr {[dict get $parameters zt] * 1e-3}]
     measure::report f0_ghz [expr {[dict get $parameters f0] * 1e-9}]
@@ -312,5 +336,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     measure::report cmp_vs_mv [expr {[dict get $parameters vs] * 1e3}]
     measure::report cmp_tau_ps [expr {[dict get $parameters tau] * 1e12}]
     measure::report busy_ns [expr {[dict get $parameters tbusy] * 1e9}]
-    measure::report model_busy_ns [expr {[dict get $result model_busy] * 1e9}]
+    if {![dict get $result bound]} {
+        measure::report model_busy_ns [expr {[dict get $result model_busy] * 1e9}]
+    }
 }

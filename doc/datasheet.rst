@@ -358,13 +358,15 @@ every parameter at the corner of the run, from the same netlists as the other be
    * - vs, tau
      - comparator alone (``benches/model/cmp.sp``), delays at 20 and 100 mV of overdrive
    * - tlogic, tquench, tbusy, gquench, greset
-     - the channel on the 100 uA step (``benches/model/channel.sp``): DETC to DET, DET to
+     - the channel on a 1 mA avalanche (``benches/model/channel.sp``): DETC to DET, DET to
        RON, DET to BUSY low, and the anode's 10 to 90 % times
    * - vdd, vddh
      - the corner
 
-The same channel transient gives the transistor delay, and the model then runs the same
-step. The table lists the parameters and the comparison at each corner (make records,
+The same deck on the 100 uA step gives the transistor delay, and the model then runs that
+step. When the model gives no DET on it, delay_ns is the rest of the run after the step
+(about 40 ns), a lower bound, and when the transistors give none, no delay_error_ps is
+printed and the model_delay row has no value. The table lists the parameters and the comparison at each corner (make records,
 ``build/records/run``, run named in ``doc/records.md``; TIA and rnet extracted).
 
 .. model begin

@@ -583,6 +583,13 @@ tia_core, tia_amp and rnet extracted).
    * - no comparator fit: delay ratio 2.23 between 23 and 103 mV of overdrive
      - a comparator that relaxes towards tanh(u / vs) gives at most about 2.1
      - the comparator integrates tanh(u / vs), held within -1 and 1 by a c^9 term
+   * - the M6 fault was not counted in the CI run of d7063eb: model_delay_own had no value
+       with the fault instead of failing
+     - with M6 halved the transimpedance falls from 1.95 to 0.38 kOhm, so neither the
+       transistors nor the model fire on the 100 uA step; the bench stopped because it took
+       the sequence timings from that step, and the model's delay had no crossing
+     - the sequence timings come from a 1 mA avalanche, and a model with no DET on the step
+       reports the rest of the run as its delay, a lower bound (39.9 ns with the fault at tt)
    * - the M6 fault's layout extracted M6 as diodes (gate on XO), then shorted FB to XO
      - narrower fingers with the straps at their full-width offset put the drain via
        against the gate contact

@@ -1,4 +1,4 @@
-* CHANNEL ON A 100 UA STEP
+* CHANNEL ON ONE AVALANCHE OF IPK
 .include benches/lib/spad.spice
 .include benches/lib/armlow.spice
 .param vthn=0.2 vth=0.1 homin=1 trim2=0 trim1=0 trim0=0
@@ -8,7 +8,7 @@
 
 varmsrc armsrc 0 pwl(0 0 1n 0 1.1n {vdd*armed})
 vtrig trig 0 pwl(0 0 20n 0 20.01n 1 20.06n 1 20.07n 0)
-xspad anode trig imon spad ipk=100u
+xspad anode trig imon spad ipk={ipk}
 vtick tick 0 pulse(0 1 19.9n 1p 1p 0 2p 1000)
 rtick tick 0 1k
 
@@ -19,5 +19,5 @@ set wr_vecnames
 let detc = v(xchan.detc)
 let ron = v(xchan.ron)
 let signal = v(xchan.outref) - v(xchan.out)
-wrdata channel_tran.dat imon det detc busy ron anode vdd signal
+wrdata $output imon det detc busy ron anode vdd signal
 .endc

@@ -175,7 +175,7 @@ with a two-pole transimpedance, a comparator that integrates tanh of its input, 
 quench, hold-off and reset as continuous relaxations of the anode. The model bench
 (`benches/model.tcl`) takes every parameter from block decks that it runs on the same
 netlists at the corner of the run (the armed front end, the comparator alone, the channel
-on the 100 uA step), runs the model on that step and prints its delay and its error
+on a 1 mA avalanche and on the 100 uA step), runs the model on that step and prints its delay and its error
 against the transistors (rows model_delay and model_delay_own). `make records` uses it for
 the count rate, time walk and jitter records in `doc/records.md`, which are too long for
 CI. The datasheet lists its equations, its parameters at each corner and what it leaves
