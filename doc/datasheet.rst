@@ -425,25 +425,25 @@ printed and the model_delay row has no value. The table lists the parameters and
      - 292
      - 213
    * - tlogic (ps)
-     - 79
-     - 123
-     - 118
-     - 54
+     - 76
+     - 120
+     - 116
+     - 51
    * - tquench (ns)
-     - 2.65
+     - 2.64
      - 3.39
-     - 3.80
-     - 2.06
+     - 3.77
+     - 2.05
    * - tbusy (ns)
-     - 9.96
-     - 13.22
-     - 13.47
-     - 7.64
+     - 9.94
+     - 13.21
+     - 13.44
+     - 7.62
    * - gquench (mS)
-     - 10.55
-     - 7.92
-     - 10.85
-     - 13.09
+     - 10.50
+     - 4.01
+     - 10.80
+     - 13.17
    * - greset (mS)
      - 8.19
      - 5.83
@@ -455,15 +455,15 @@ printed and the model_delay row has no value. The table lists the parameters and
      - 1.173
      - 0.8984
    * - model delay (ns)
-     - 1.001
-     - 1.266
-     - 1.16
-     - 0.8598
+     - 0.9972
+     - 1.262
+     - 1.158
+     - 0.8557
    * - model error (ps)
-     - 35.86
-     - 17.29
-     - 12.32
-     - 38.56
+     - 39.91
+     - 21.19
+     - 14.83
+     - 42.66
 
 .. model end
 
@@ -483,7 +483,7 @@ tia_amp and rnet extracted and the other leaves schematic.
 
 .. plots begin
 
-The plots below were made from the cycle and train runs of commit d71f145 at tt and the records run named in doc/records.md (2026-12-21).
+The plots below were made from the cycle and train runs of commit d71f145 at tt (the circuits are those of 2be3c11) and the records run named in doc/records.md.
 
 .. plots end
 

@@ -192,7 +192,7 @@ copy and passes without it.
 | I_B mirror ratio slipped in the TIA, in the schematic and the layout script alike | `ib_mirror.patch` | rin_1mhz |
 | EN released at the end of the hold-off instead of after the reset | `en_release.patch` | function_vth50, the photon cycle at a 50 mV threshold at tt |
 | a matching dummy dropped from the tia_core layout script | `layout_dummy.patch` | lvs of `signoff/tia_core.toml` |
-| M6 width halved in the TIA's output mirror, in the schematic and the layout script alike. In a copy with the patch, the model bench's AC run at tt gives a transimpedance of 0.38 kOhm instead of 1.95 kOhm, the 100 uA step no longer reaches the 100 mV threshold, and the bench gives no delay at any corner | `m6_halved.patch` | model_delay_own, the model's own delay |
+| M6 width halved in the TIA's output mirror, in the schematic and the layout script alike. In a copy with the patch, the model bench at tt fits a transimpedance of 0.38 kOhm instead of 1.95 kOhm, neither the transistors nor the model fire on the 100 uA step, and the model's delay is printed as the rest of the run, 39.9 ns, a lower bound | `m6_halved.patch` | model_delay_own, the model's own delay |
 
 ## Simulation notes
 
