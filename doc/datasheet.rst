@@ -140,185 +140,352 @@ Results
 -------
 
 .. results begin
-Figures from the spec check of `bash .ci/run` in a fresh clone of commit abcd00c (2026-12-21). The channel benches simulate tia_core, tia_amp and rnet from their extracted layouts and the other leaves from their schematics (the README's results table names the netlists of each row).
+Figures from the spec check of `bash .ci/run` in a fresh clone of commit 2be3c11 (2026-12-21). signoff calls a row 'on the schematic' while any leaf of its bench is a schematic; the source names the leaves that were simulated from their extracted layouts.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
+     - Limit
+     - Worst
      - Unit
+     - Where
      - tt
      - ss_hot
      - ss_cold
      - ff_cold
-   * - rin_1mhz
+     - Status
+     - Source
+   * - rin_1mhz: Input resistance at 1 MHz, 2 pF anode
+     - at most 150
+     - 132.63
      - ohm
+     - ss_hot
      - 92.99
      - 132.6
      - 95
      - 70.79
-   * - phase_margin
+     - met on the schematic
+     - tia_amp, tia_core extracted, other leaves schematic
+   * - phase_margin: TIA loop phase margin, 2 pF anode
+     - at least 50
+     - 62.147
      - deg
+     - ff_cold
      - 64.77
      - 68.53
      - 65.38
      - 62.15
-   * - delay
+     - met on the schematic
+     - tia_amp, tia_core extracted, other leaves schematic
+   * - delay: Delay from a 100 uA step (200 ps rise) to DET, 100 mV threshold
+     - at most 1.5
+     - 1.283
      - ns
+     - ss_hot
      - 1.037
      - 1.283
      - 1.173
      - 0.8984
-   * - jitter
+     - met on the schematic
+     - rnet, tia_amp, tia_core extracted, other leaves schematic
+   * - jitter: Electronic jitter estimate (rms noise over slope at a 100 mV threshold), 100 uA step
+     - at most 20
+     - 6.932
      - ps
+     - ss_hot
      - 6.532
      - 6.932
      - 5.587
      - 6.519
-   * - dead_time
+     - met on the schematic
+     - rnet, tia_amp, tia_core extracted, other leaves schematic
+   * - dead_time: Dead time at minimum hold-off, 1 mA avalanche
+     - at most 15
+     - 14.1
      - ns
+     - ss_cold
      - 10.53
      - 13.95
      - 14.1
      - 8.134
-   * - restore_error
+     - met on the schematic
+     - rnet, tia_amp, tia_core extracted, other leaves schematic
+   * - restore_error: Anode restore error before trim, 20 mismatch samples
+     - at most 150
+     - 80.83
      - mV
-     - 82.11 (worst sample)
+     - tt sample 11
+     - 80.83 (worst sample)
      - not run
      - not run
      - not run
-   * - static_power
+     - met on the schematic
+     - rnet, tia_amp, tia_core extracted, other leaves schematic
+   * - static_power: Static power from VDD and VDDH
+     - at most 4
+     - 3.247
      - mW
+     - tt
      - 3.247
      - not run
      - not run
      - not run
-   * - function
+     - met on the schematic
+     - rnet, tia_amp, tia_core extracted, other leaves schematic
+   * - function: Photon cycle: detect, quench, reset, re-arm, detect again (wrong outcomes)
+     - at most 0
+     - 2
      - 
+     - ff_cold
      - 0
      - 0
      - 0
      - 2
-   * - function_tt
+     - missed on the schematic
+     - rnet, tia_amp, tia_core extracted, other leaves schematic
+   * - function_tt: Photon train over every mode and trim code (wrong outcomes)
+     - at most 0
+     - 0
      - 
+     - tt
      - 0
      - not run
      - not run
      - not run
-   * - startup
+     - met on the schematic
+     - rnet, tia_amp, tia_core extracted, other leaves schematic
+   * - startup: Power-up in both supply orders, then arm and detect (wrong outcomes)
+     - at most 0
+     - 1
      - 
+     - ff_cold
      - 0
      - 0
      - 0
      - 1
-   * - rate_50mcps
+     - missed on the schematic
+     - rnet, tia_amp, tia_core extracted, other leaves schematic
+   * - model_delay: Model delay against the transistor circuit, 100 uA step, 100 mV threshold
+     - at most 100
+     - 42.66
+     - ps
+     - ff_cold
+     - 39.91
+     - 21.19
+     - 14.83
+     - 42.66
+     - met on the schematic
+     - model, parameters from rnet, tia_amp, tia_core extracted, other leaves schematic
+   * - rate_50mcps: Photons at 50 Mcps sustained without a missed restore (missed restores)
+     - at most 0
+     - 0
      - 
+     - tt
      - 0
      - 0
      - 0
      - 0
-   * - rearm_window
+     - met on the schematic (stretch)
+     - rnet, tia_amp, tia_core extracted, other leaves schematic
+   * - model_delay_own: Model delay from a 100 uA step to DET, 100 mV threshold, with the parameters of the corner
+     - at most 1.5
+     - 1.262
+     - ns
+     - ss_hot
+     - 0.9972
+     - 1.262
+     - 1.158
+     - 0.8557
+     - met on the schematic
+     - model, parameters from rnet, tia_amp, tia_core extracted, other leaves schematic
+   * - rearm_window: Photons across hold-off, reset, settle and re-arm: late, blind or missed DET edges, unquenched avalanches, no re-arm (wrong outcomes)
+     - at most 0
+     - 2
      - 
+     - ff_cold
      - 0
      - 0
      - 0
      - 2
-   * - reset_settle_tt
+     - missed on the schematic
+     - rnet, tia_amp, tia_core extracted, other leaves schematic
+   * - reset_settle_tt: Reset network alone: anode minus VRST 2.5 ns after MR turns on
+     - at most 15
+     - 7.7449
      - mV
+     - tt
      - 7.745
      - not run
      - not run
      - not run
-   * - reset_settle
+     - met on the schematic
+     - rnet extracted, other leaves schematic
+   * - reset_settle: Reset network alone: anode minus VRST 3.5 ns after MR turns on
+     - at most 15
+     - 4.5003
      - mV
+     - ss_hot
      - 0.5689
      - 4.5
      - 1.301
      - 0.08395
-   * - cmp_trip_ss_cold
+     - met on the schematic
+     - rnet extracted, other leaves schematic
+   * - cmp_trip_ss_cold: Comparator trip error over thresholds of 50 to 400 mV, 1.08 V and -40 C
+     - at most 10
+     - 2.7353
      - mV
+     - ss_cold
      - not run
      - not run
      - 2.735
      - not run
-   * - cmp_delay_ss_cold
+     - met on the schematic
+     - tia_amp, tia_core extracted, other leaves schematic
+   * - cmp_delay_ss_cold: Comparator delay at 50 mV overdrive, 1.08 V and -40 C
+     - at most 0.5
+     - 0.70094
      - ns
+     - ss_cold
      - not run
      - not run
      - 0.7009
      - not run
-   * - function_vth50
+     - missed on the schematic
+     - tia_amp, tia_core extracted, other leaves schematic
+   * - function_vth50: Photon cycle at the lowest threshold, 50 mV (wrong outcomes)
+     - at most 0
+     - 0
      - 
+     - tt vth=0.05
      - 0
      - not run
      - not run
      - not run
-   * - function_vth50_samples
+     - met on the schematic
+     - rnet, tia_amp, tia_core extracted, other leaves schematic
+   * - function_vth50_samples: Photon cycle at the lowest threshold, 50 mV, over 20 mismatch samples (wrong outcomes)
+     - at most 0
+     - 10
      - 
-     - 2 (worst sample)
+     - tt vth=0.05 sample 11
+     - 10 (worst sample)
      - not run
      - not run
      - not run
-   * - vrst_phase_margin
+     - missed on the schematic
+     - rnet, tia_amp, tia_core extracted, other leaves schematic
+   * - vrst_phase_margin: VRST regulator loop phase margin, reset network off
+     - at least 50
+     - 53.668
      - deg
+     - ff_cold
      - 61.66
      - 71.1
      - 60.04
      - 53.67
-   * - vrst_phase_margin_loaded
+     - met on the schematic
+     - tia_amp, tia_core extracted, other leaves schematic
+   * - vrst_phase_margin_loaded: VRST regulator loop phase margin, reset network on (125 ohm and 2.4 pF)
+     - at least 50
+     - 55.601
      - deg
+     - ff_cold
      - 62.18
      - 70.45
      - 60.3
      - 55.6
-   * - vrst_level
+     - met on the schematic
+     - tia_amp, tia_core extracted, other leaves schematic
+   * - vrst_level: VRST below the idle anode
+     - at least 30, at most 60
+     - 53.754
      - mV
+     - ss_hot
      - 46.13
      - 53.75
      - 40.6
      - 44.05
-   * - vrst_recovery
+     - met on the schematic
+     - tia_amp, tia_core extracted, other leaves schematic
+   * - vrst_recovery: VRST shift 2.5 ns after a reset charge of 1 or 4.6 pC
+     - at most 5
+     - 0.8094
      - mV
+     - ss_hot
      - 0.7787
      - 0.8094
      - 0.2105
      - 0.3676
-   * - vql_phase_margin
+     - met on the schematic
+     - tia_amp, tia_core extracted, other leaves schematic
+   * - vql_phase_margin: VQL regulator loop phase margin, ARM low
+     - at least 50
+     - 88.258
      - deg
+     - tt
      - 88.26
      - 147.1
      - 115.9
      - 88.55
-   * - trip_error_samples
+     - met on the schematic
+     - schematic
+   * - trip_error_samples: Trip error at a 100 mV threshold, 20 mismatch samples (front end and comparator)
+     - at least -15, at most 15
+     - -5.1854
      - mV
-     - -9.775 (worst sample)
+     - tt sample 9
+     - -5.185 (worst sample)
      - not run
      - not run
      - not run
-   * - delay_ss_hot_samples
+     - met on the schematic
+     - tia_amp, tia_core extracted, other leaves schematic
+   * - delay_ss_hot_samples: Delay from a 100 uA step to DET at ss_hot, 20 mismatch samples
+     - at most 1.5
+     - 1.44
      - ns
+     - ss_hot sample 7
      - not run
-     - 1.459 (worst sample)
+     - 1.44 (worst sample)
      - not run
      - not run
-   * - jitter_ss_hot_samples
+     - met on the schematic
+     - rnet, tia_amp, tia_core extracted, other leaves schematic
+   * - jitter_ss_hot_samples: Jitter estimate at ss_hot, 20 mismatch samples
+     - at most 20
+     - 8.298
      - ps
+     - ss_hot sample 16
      - not run
-     - 8.592 (worst sample)
+     - 8.298 (worst sample)
      - not run
      - not run
-   * - delay_margin
+     - met on the schematic
+     - rnet, tia_amp, tia_core extracted, other leaves schematic
+   * - delay_margin: Delay from a 100 uA step to DET with the drawn TIA, 150 ps inside the limit
+     - at most 1.35
+     - 1.283
      - ns
+     - ss_hot
      - 1.037
      - 1.283
      - 1.173
      - 0.8984
-   * - threshold_samples
+     - met on the schematic
+     - rnet, tia_amp, tia_core extracted, other leaves schematic
+   * - threshold_samples: Threshold met by each photon of the cycle bench at a 100 mV setting (OUT - OUTREF just before it), 20 mismatch samples
+     - at least 85, at most 115
+     - 58.9
      - mV
+     - tt sample 11
      - 125 (worst sample)
      - not run
      - not run
      - not run
+     - missed on the schematic
+     - rnet, tia_amp, tia_core extracted, other leaves schematic
 
 .. results end
 

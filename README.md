@@ -22,7 +22,7 @@ corner and source are in `doc/datasheet.rst`.
 ## Results
 
 <!-- results begin -->
-Figures from the spec check of `bash .ci/run` in a fresh clone of commit abcd00c (2026-12-21). signoff calls a row 'on the schematic' while any leaf of its bench is a schematic; the last column names the leaves that were simulated from their extracted layouts.
+Figures from the spec check of `bash .ci/run` in a fresh clone of commit 2be3c11 (2026-12-21). signoff calls a row 'on the schematic' while any leaf of its bench is a schematic; the last column names the leaves that were simulated from their extracted layouts.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlists |
 |---|---|---|---|---|---|---|---|---|
@@ -31,30 +31,31 @@ Figures from the spec check of `bash .ci/run` in a fresh clone of commit abcd00c
 | Delay from a 100 uA step (200 ps rise) to DET, 100 mV threshold | at most 1.5 | 1.283 | ns | ss_hot | 0.8984 | 1.283 | met on the schematic | rnet, tia_amp, tia_core extracted, other leaves schematic |
 | Electronic jitter estimate (rms noise over slope at a 100 mV threshold), 100 uA step | at most 20 | 6.932 | ps | ss_hot | 5.587 | 6.932 | met on the schematic | rnet, tia_amp, tia_core extracted, other leaves schematic |
 | Dead time at minimum hold-off, 1 mA avalanche | at most 15 | 14.1 | ns | ss_cold | 8.134 | 14.1 | met on the schematic | rnet, tia_amp, tia_core extracted, other leaves schematic |
-| Anode restore error before trim, 20 mismatch samples | at most 150 | 82.11 | mV | tt sample 5 | 45.89 | 82.11 | met on the schematic | rnet, tia_amp, tia_core extracted, other leaves schematic |
+| Anode restore error before trim, 20 mismatch samples | at most 150 | 80.83 | mV | tt sample 11 | 44.76 | 80.83 | met on the schematic | rnet, tia_amp, tia_core extracted, other leaves schematic |
 | Static power from VDD and VDDH | at most 4 | 3.247 | mW | tt | 3.247 | 3.247 | met on the schematic | rnet, tia_amp, tia_core extracted, other leaves schematic |
 | Photon cycle: detect, quench, reset, re-arm, detect again (wrong outcomes) | at most 0 | 2 |  | ff_cold | 0 | 2 | missed on the schematic | rnet, tia_amp, tia_core extracted, other leaves schematic |
 | Photon train over every mode and trim code (wrong outcomes) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | rnet, tia_amp, tia_core extracted, other leaves schematic |
 | Power-up in both supply orders, then arm and detect (wrong outcomes) | at most 0 | 1 |  | ff_cold | 0 | 1 | missed on the schematic | rnet, tia_amp, tia_core extracted, other leaves schematic |
-| Model delay against the transistor circuit, 100 uA step, 100 mV threshold | at most 100 |  | ps |  |  |  | not measured | not run |
+| Model delay against the transistor circuit, 100 uA step, 100 mV threshold | at most 100 | 42.66 | ps | ff_cold | 14.83 | 42.66 | met on the schematic | model, parameters from rnet, tia_amp, tia_core extracted, other leaves schematic |
 | Photons at 50 Mcps sustained without a missed restore (missed restores) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic (stretch) | rnet, tia_amp, tia_core extracted, other leaves schematic |
+| Model delay from a 100 uA step to DET, 100 mV threshold, with the parameters of the corner | at most 1.5 | 1.262 | ns | ss_hot | 0.8557 | 1.262 | met on the schematic | model, parameters from rnet, tia_amp, tia_core extracted, other leaves schematic |
 | Photons across hold-off, reset, settle and re-arm: late, blind or missed DET edges, unquenched avalanches, no re-arm (wrong outcomes) | at most 0 | 2 |  | ff_cold | 0 | 2 | missed on the schematic | rnet, tia_amp, tia_core extracted, other leaves schematic |
 | Reset network alone: anode minus VRST 2.5 ns after MR turns on | at most 15 | 7.7449 | mV | tt | 7.7449 | 7.7449 | met on the schematic | rnet extracted, other leaves schematic |
 | Reset network alone: anode minus VRST 3.5 ns after MR turns on | at most 15 | 4.5003 | mV | ss_hot | 0.083947 | 4.5003 | met on the schematic | rnet extracted, other leaves schematic |
 | Comparator trip error over thresholds of 50 to 400 mV, 1.08 V and -40 C | at most 10 | 2.7353 | mV | ss_cold | 2.7353 | 2.7353 | met on the schematic | tia_amp, tia_core extracted, other leaves schematic |
 | Comparator delay at 50 mV overdrive, 1.08 V and -40 C | at most 0.5 | 0.70094 | ns | ss_cold | 0.6588 | 0.70094 | missed on the schematic | tia_amp, tia_core extracted, other leaves schematic |
 | Photon cycle at the lowest threshold, 50 mV (wrong outcomes) | at most 0 | 0 |  | tt vth=0.05 | 0 | 0 | met on the schematic | rnet, tia_amp, tia_core extracted, other leaves schematic |
-| Photon cycle at the lowest threshold, 50 mV, over 20 mismatch samples (wrong outcomes) | at most 0 | 2 |  | tt vth=0.05 sample 3 | 0 | 2 | missed on the schematic | rnet, tia_amp, tia_core extracted, other leaves schematic |
+| Photon cycle at the lowest threshold, 50 mV, over 20 mismatch samples (wrong outcomes) | at most 0 | 10 |  | tt vth=0.05 sample 11 | 0 | 10 | missed on the schematic | rnet, tia_amp, tia_core extracted, other leaves schematic |
 | VRST regulator loop phase margin, reset network off | at least 50 | 53.668 | deg | ff_cold | 53.668 | 71.1 | met on the schematic | tia_amp, tia_core extracted, other leaves schematic |
 | VRST regulator loop phase margin, reset network on (125 ohm and 2.4 pF) | at least 50 | 55.601 | deg | ff_cold | 55.601 | 70.45 | met on the schematic | tia_amp, tia_core extracted, other leaves schematic |
 | VRST below the idle anode | at least 30, at most 60 | 53.754 | mV | ss_hot | 40.599 | 53.754 | met on the schematic | tia_amp, tia_core extracted, other leaves schematic |
 | VRST shift 2.5 ns after a reset charge of 1 or 4.6 pC | at most 5 | 0.8094 | mV | ss_hot | 0.2105 | 0.8094 | met on the schematic | tia_amp, tia_core extracted, other leaves schematic |
 | VQL regulator loop phase margin, ARM low | at least 50 | 88.258 | deg | tt | 88.258 | 147.08 | met on the schematic | schematic |
-| Trip error at a 100 mV threshold, 20 mismatch samples (front end and comparator) | at least -15, at most 15 | -9.7753 | mV | tt sample 11 | -9.7753 | 8.3095 | met on the schematic | tia_amp, tia_core extracted, other leaves schematic |
-| Delay from a 100 uA step to DET at ss_hot, 20 mismatch samples | at most 1.5 | 1.459 | ns | ss_hot sample 16 | 1.131 | 1.459 | met on the schematic | rnet, tia_amp, tia_core extracted, other leaves schematic |
-| Jitter estimate at ss_hot, 20 mismatch samples | at most 20 | 8.592 | ps | ss_hot sample 16 | 6.19 | 8.592 | met on the schematic | rnet, tia_amp, tia_core extracted, other leaves schematic |
+| Trip error at a 100 mV threshold, 20 mismatch samples (front end and comparator) | at least -15, at most 15 | -5.1854 | mV | tt sample 9 | -5.1854 | 2.3107 | met on the schematic | tia_amp, tia_core extracted, other leaves schematic |
+| Delay from a 100 uA step to DET at ss_hot, 20 mismatch samples | at most 1.5 | 1.44 | ns | ss_hot sample 7 | 1.104 | 1.44 | met on the schematic | rnet, tia_amp, tia_core extracted, other leaves schematic |
+| Jitter estimate at ss_hot, 20 mismatch samples | at most 20 | 8.298 | ps | ss_hot sample 16 | 6.284 | 8.298 | met on the schematic | rnet, tia_amp, tia_core extracted, other leaves schematic |
 | Delay from a 100 uA step to DET with the drawn TIA, 150 ps inside the limit | at most 1.35 | 1.283 | ns | ss_hot | 0.8984 | 1.283 | met on the schematic | rnet, tia_amp, tia_core extracted, other leaves schematic |
-| Threshold met by each photon of the cycle bench at a 100 mV setting (OUT - OUTREF just before it), 20 mismatch samples | at least 85, at most 115 | 64.07 | mV | tt sample 3 | 64.07 | 125 | missed on the schematic | rnet, tia_amp, tia_core extracted, other leaves schematic |
+| Threshold met by each photon of the cycle bench at a 100 mV setting (OUT - OUTREF just before it), 20 mismatch samples | at least 85, at most 115 | 58.9 | mV | tt sample 11 | 58.9 | 125 | missed on the schematic | rnet, tia_amp, tia_core extracted, other leaves schematic |
 <!-- results end -->
 
 ## Use
@@ -219,28 +220,30 @@ armed state, so its bias and TIA nodes carry `.nodeset` values.
 Cost of each bench (time points counted by ngspice, CPU time of the transient):
 
 <!-- cost begin -->
-Benches in the spec check of `bash .ci/run` in a fresh clone of commit abcd00c (2026-12-21):
+Benches in the spec check of `bash .ci/run` in a fresh clone of commit 2be3c11 (2026-12-21):
 
 | Bench | Corner | Time points | Transient CPU time (s) |
 |---|---|---|---|
-| cmp_sweep | ss_cold | 2514 | 49.4 |
-| cycle | tt | 7930 | 275.3 |
+| cmp_sweep | ss_cold | 2514 | 59.4 |
+| cycle | tt | 7928 | 304.4 |
 | loop | tt | AC, DC or noise only |  |
-| rate | tt | 22113 | 604.2 |
-| rearm | tt | 15347 | 440.2 |
+| model | tt | command bench, its own decks not counted | |
+| rate | tt | 22111 | 748.3 |
+| rearm | tt | 15353 | 511.6 |
 | rin | tt | AC, DC or noise only |  |
 | rnet_settle | tt | not counted (no rusage line in the deck) |  |
-| startup | tt | 33956 | 799.1 |
-| step | tt | 2213 | 119.3 |
-| train | tt | 33238 | 973.9 |
+| startup | tt | 33956 | 1003.2 |
+| step | tt | 2213 | 132.2 |
+| train | tt | 33238 | 1192.7 |
 | vql | tt | not counted (no rusage line in the deck) |  |
 | vrst | tt | not counted (no rusage line in the deck) |  |
-| every counted run of the sign-off (83 runs) | | 723697 | |
+| every counted run of the sign-off (83 runs) | | 723983 | |
 <!-- cost end -->
 
 The plan's budget is under one million time points in all and about 15 minutes of CI on
-8 cores. The CI run named above took 4146 s on 8 cores (spec check 3737 s, faults 327 s),
-because the extracted leaves carry their wiring capacitance into every channel transient;
-the mismatch rows run 80 cycle and 20 step transients, which is most of the time. That run
-ended SIGNOFF OPEN for the channel, with every failed row in `signoff/pending`, and
-SIGNOFF PASS for tia_core, tia_amp and rnet. The commits after it change documents only.
+8 cores. The CI run named above took 5287 s on 8 cores (spec check 4521 s, while the
+model's records ran beside it for 50 minutes), because the extracted leaves carry their
+wiring capacitance into every channel transient; the mismatch rows run 80 cycle and 20
+step transients, which is most of the time. That run ended SIGNOFF OPEN for the channel, with every failed row in `signoff/pending` and the three planted faults of `signoff/pickup.toml` caught (690 s), and SIGNOFF PASS for tia_core, tia_amp and rnet. The commits after
+it change documents only: the records, the model table and the plots from the records run
+of the same commit, and these results.
