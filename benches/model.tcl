@@ -11,10 +11,9 @@ namespace eval model {
 # The deck is written into the run folder and includes the corner's header and netlist.
 # ngspice reads the project's relative includes from the root and writes its data in the folder.
 proc model::simulate {directory name includes {lines {}}} {
-    variable root
     set deck [file join $directory $name.sp]
     set channel [open $deck w]
-    puts $channel "model extraction: $name"
+    puts $channel "channel model: $name"
     puts $channel ".control\ncd $directory\n.endc"
     foreach line $lines { puts $channel $line }
     foreach path $includes { puts $channel ".include $path" }
@@ -28,6 +27,13 @@ proc model::simulate {directory name includes {lines {}}} {
     if {[regexp -line {^.*(Error|error:|ERROR|aborted|singular|Timestep too small).*$} $text line]} {
         error "model: $name: $line"
     }
+}
+
+# model card of the channel with the given parameters
+proc model::card {parameters} {
+    set card ".model channel pickup"
+    dict for {name value} $parameters { append card " $name=$value" }
+    return $card
 }
 
 # NAME = VALUE FILE
@@ -120,8 +126,7 @@ proc model::two_pole {frequency real imaginary reference} {
         set qlow [expr {log($q) - $qspan}]
         set qhigh [expr {log($q) + $qspan}]
     }
-    set rms [expr {sqrt([lindex $best 0] / ([llength $band] / 3)) / $zt}]
-    return [dict create zt $zt f0 $f0 q $q start $start residual $rms]
+    return [dict create zt $zt f0 $f0 q $q start $start]
 }
 
 # COMPARATOR FIT
@@ -183,7 +188,7 @@ proc model::step_delay {data step_current} {
 }
 
 # EXTRACTION AND COMPARISON
-proc model::run {directory header netlist osdi} {
+proc model::run {directory header netlist} {
     variable root
     variable spad_cap
     variable step_current
@@ -268,13 +273,11 @@ proc model::run {directory header netlist osdi} {
     }
 
     # MODEL ON THE SAME STEP
-    set card ".model channel pickup"
-    dict for {name value} $parameters { append card " $name=$value" }
     set channel [open [file join $directory parameters.txt] w]
     dict for {name value} $parameters { puts $channel "$name = $value" }
     close $channel
     simulate $directory model [list $header [file join $root benches model model.sp]] \
-        [list $card ".param ipk=$step_current"]
+        [list [card $parameters] ".param ipk=$step_current"]
     set data [measure::read [file join $directory model_tran.dat]]
     set time [measure::column $data time]
     set det [measure::column $data det]
@@ -311,7 +314,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts stderr "model: no $osdi (make model)"
         exit 1
     }
-    if {[catch {model::run $env(SIGNOFF_DIR) $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $osdi} result]} {
+    if {[catch {model::run $env(SIGNOFF_DIR) $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)} result]} {
         puts stderr $result
         exit 1
     }

@@ -26,26 +26,12 @@ set thresholds {50 100 150 200 250 300 350 400}
 proc record_run {directory name parameters ipk stimulus stop {largest 50e-12}} {
     global root osdi
     file mkdir $directory
-    set deck [file join $directory $name.sp]
-    set channel [open $deck w]
-    puts $channel "record: $name"
-    puts $channel ".option method=gear reltol=1e-4 rshunt=1e9"
-    set card ".model channel pickup"
-    dict for {key value} $parameters { append card " $key=$value" }
-    puts $channel $card
-    puts $channel ".include [file join $root benches lib spad.spice]"
-    puts $channel "vvdd vdd 0 [dict get $parameters vdd]"
-    puts $channel $stimulus
-    puts $channel "xspad anode trig imon spad ipk=$ipk"
-    puts $channel "nchan anode det signal channel"
-    puts $channel ".control\npre_osdi $osdi\ncd $directory"
-    puts $channel "tran 2p $stop 0 $largest"
-    puts $channel "set wr_singlescale\nset wr_vecnames"
-    puts $channel "wrdata $name.dat imon det signal vdd\n.endc\n.end"
-    close $channel
-    if {[catch {exec ngspice -b $deck >& [file join $directory $name.log]} message]} {
-        error "records: ngspice failed on $deck ($message)"
-    }
+    model::simulate $directory $name [list [file join $root benches lib spad.spice]] [list \
+        ".option method=gear reltol=1e-4 rshunt=1e9" [model::card $parameters] \
+        "vvdd vdd 0 [dict get $parameters vdd]" $stimulus \
+        "xspad anode trig imon spad ipk=$ipk" "nchan anode det signal channel" \
+        ".control\npre_osdi $osdi\ntran 2p $stop 0 $largest\nset wr_singlescale\nset wr_vecnames" \
+        "wrdata $name.dat imon det signal vdd\n.endc"]
     return [measure::read [file join $directory $name.dat]]
 }
 
