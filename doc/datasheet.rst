@@ -65,7 +65,7 @@ Pins
    * - ARM
      - in
      - VDD
-     - high arms; low holds the anode at VDDH and resets the sequencer
+     - high arms; low holds the anode at VDDH and resets the sequencer; must be low while VDD and VDDH come up, and rise only after both are within their ranges
    * - HOMIN
      - in
      - VDD
@@ -701,4 +701,7 @@ Notes
   differs from the set value by the replica mismatch until the coupling has settled
   (about 1 us). At a 100 mV setting the cycle bench measured 64.1 to 125 mV over 20 mismatch
   samples at tt (CI run of commit abcd00c, extracted TIA and reset network); at a 50 mV
-  setting one sample met 10.7 mV and fired with no photon when EN first rose. After power-up the inputs need about 3 to 5 us to settle to the pins.
+  setting one sample met 10.7 mV and fired with no photon when EN first rose.
+- After power-up the comparator inputs need about 3 to 5 us to settle to the pins. With
+  ARM high while the supplies come up, the channel fails to arm: BUSY stays high, EN stays
+  low, and a photon is neither detected nor quenched until ARM has been low.

@@ -380,3 +380,22 @@ photon in each phase at tt, two blind photons in a row, ARM falling during a req
 rising with a photon, the MQ and MR interlock through a requench, EN at the requench
 latch's release, OUT below VSS (no junction on OUT), XO headroom for a 400 mV threshold in a
 1 mA avalanche, the trip error over 20 samples at tt, and cycle at ss_hot and ss_cold.
+
+Found after the reviews
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, state
+   * - P1
+     - ARM high while VDD and VDDH come up: the sequencer starts in reset with RON already
+       high, so MR never turns on; the channel never arms.
+     - minor
+     - None; ARM low until both supplies are in range.
+     - Datasheet; stated.
