@@ -394,8 +394,8 @@ Found after the reviews
      - Fix
      - Covered by, state
    * - P1
-     - ARM high while VDD and VDDH come up: the sequencer starts in reset with RON already
-       high, so MR never turns on; the channel never arms.
+     - ARM high while VDD and VDDH come up: the sequencer starts in reset with RON high, so
+       MR never turns on; no arming until ARM has been low.
      - minor
-     - None; ARM low until both supplies are in range.
-     - Datasheet; stated.
+     - Datasheet: ARM low while VDD and VDDH come up.
+     - Stated.
